@@ -1,0 +1,151 @@
+"""Linearity bench: untrimmed sweep, a trim with the logic cosimulated, trimmed sweep."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import stimulus  # noqa: E402
+from measure.figures import print_figure  # noqa: E402
+from measure.linearity import endpoint_inl_dnl  # noqa: E402
+from measure.readers import read_wrdata  # noqa: E402
+from measure.spectrum import period_average  # noqa: E402
+
+PERIOD = stimulus.TRIM_PERIOD
+CLOCK_DELAY = PERIOD / 2        # rising edges at 25 ns + k * 50 ns; data moves on the k * 50 ns marks
+RESET_END = 2 * PERIOD
+TRIM_ALLOWANCE = 165            # cycles from TRIM to the trimmed sweep; the limit is 160
+CODES = stimulus.SWEEP_CODES
+WORD_LSB = 0.25                 # one calibration word of the one-sided search, in LSB of the output step
+
+
+def schedule(start):
+    """DATA changes of one sweep starting at time start, and the sample window of each code."""
+    changes = [(start + i * PERIOD, code) for i, code in enumerate(CODES)]
+    # code i is registered, decoded, and passed by the drivers at the falling edge two cycles on
+    windows = [start + (i + 3) * PERIOD - 12e-9 for i in range(len(CODES))]
+    return changes, windows
+
+
+def build_deck(workdir):
+    first_start = RESET_END + PERIOD
+    first, first_windows = schedule(first_start)
+    trim_at = first_start + (len(CODES) + 3) * PERIOD
+    second_start = trim_at + TRIM_ALLOWANCE * PERIOD
+    second, second_windows = schedule(second_start)
+    stop = second_start + (len(CODES) + 3) * PERIOD
+
+    macro = (ROOT / "spice/nuncal_macro.spice").read_text().replace("$ROOT", str(ROOT))
+    deck = f"""* Nuncal linearity at {os.environ.get('SIGNOFF_CORNER', '?')}, sample {os.environ.get('SIGNOFF_SEED', '?')}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/nuncal_core.spice
+{macro}
+{stimulus.fixture()}
+* pins
+{stimulus.clock_source(PERIOD, CLOCK_DELAY)}
+{stimulus.control_source('RST_N', [(RESET_END, 1)])}
+{stimulus.control_source('TRIM', [(trim_at, 1)])}
+{stimulus.control_source('SCAN_EN', [])}
+{stimulus.control_source('SCAN_IN', [])}
+{stimulus.data_sources(first + [(trim_at, 512)] + second)}
+
+.control
+set num_threads=1
+set xtrtol=7
+save v(outp) v(outn) v(trim) v(trim_done) v(trim_fault)
+tran 1n {stop:.6e}
+wrdata {workdir}/linearity.txt v(outn)-v(outp) v(trim) v(trim_done) v(trim_fault)
+.endc
+.end
+"""
+    return deck, first_windows, second_windows, trim_at, second_start
+
+
+def crossing(time, values, level, after=0.0):
+    for k in range(1, len(time)):
+        if time[k] > after and values[k - 1] < level <= values[k]:
+            return time[k - 1] + (level - values[k - 1]) * (time[k] - time[k - 1]) / (values[k] - values[k - 1])
+    return None
+
+
+def sweep(record, windows):
+    values = []
+    for start in windows:
+        values.append(period_average(record["time"], record["out"], start, 10e-9, 1)[0])
+    return endpoint_inl_dnl(CODES, values)
+
+
+def parse_trace(text):
+    searches, words, done = [], {}, None
+    carry_x30 = None
+    for line in text.splitlines():
+        found = re.search(r"nuncal_trim: (.*)$", line)
+        if not found:
+            continue
+        fields = dict(re.findall(r"(\w+)=(-?\d+)", found.group(1)))
+        kind = found.group(1).split()[0]
+        if kind == "search":
+            searches.append(int(fields["code"]))
+        elif kind == "word":
+            words[int(fields["k"])] = (int(fields["value"]), int(fields["clamped"]))
+        elif kind.startswith("offset_x2"):
+            carry_x30 = int(fields["carry_x30"])
+        elif kind == "done":
+            done = (int(fields["cycles"]), int(fields["fault"]))
+    if len(searches) != 17 or sorted(words) != list(range(1, 16)) or done is None or carry_x30 is None:
+        raise RuntimeError(f"incomplete trim trace: {len(searches)} searches, words {sorted(words)}, done {done}")
+    return searches, words, carry_x30, done
+
+
+def main():
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    deck, first_windows, second_windows, trim_at, second_start = build_deck(workdir)
+    deck_path = workdir / "linearity.sp"
+    deck_path.write_text(deck)
+
+    run = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir,
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (workdir / "linearity.log").write_text(run.stdout)
+    if run.returncode != 0 or "Simulation interrupted" in run.stdout or "Error" in run.stdout.replace("Reference", ""):
+        print(run.stdout[-3000:])
+        raise SystemExit("linearity: ngspice failed")
+
+    names = ["out", "trim", "trim_done", "trim_fault"]
+    record = read_wrdata(workdir / "linearity.txt", names)
+    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+
+    untrimmed = sweep(record, first_windows)
+    trimmed = sweep(record, second_windows)
+
+    trim_edge = crossing(record["time"], record["trim"], vddd / 2)
+    done_edge = crossing(record["time"], record["trim_done"], vddd / 2, after=trim_edge or 0.0)
+    if trim_edge is None or done_edge is None or done_edge > second_start:
+        raise SystemExit("linearity: TRIM_DONE did not rise before the trimmed sweep")
+    rising = [CLOCK_DELAY + k * PERIOD for k in range(int(done_edge / PERIOD) + 2)]
+    cycles = sum(1 for edge in rising if trim_edge < edge < done_edge)
+
+    searches, words, carry_x30, (logic_cycles, fault) = parse_trace(run.stdout)
+    saturated = sum(1 for value, clamped in words.values() if clamped or value in (1, 127))
+    saturated += sum(1 for code in searches if code in (0, 127))
+
+    print_figure("inl_lsb", trimmed.inl_lsb)
+    print_figure("dnl_lsb", trimmed.dnl_lsb)
+    print_figure("inl_untrimmed_lsb", untrimmed.inl_lsb)
+    print_figure("dnl_untrimmed_lsb", untrimmed.dnl_lsb)
+    print_figure("trim_cycles", cycles)
+    print_figure("saturated_words", saturated)
+    print_figure("carry_step_lsb", WORD_LSB * carry_x30 / 30)
+    print_figure("trim_fault", fault)
+    for k in range(1, 16):
+        print_figure(f"trim_word_{k:02d}", words[k][0])
+    for index, code in enumerate(searches):
+        print_figure(f"trim_search_{index:02d}", code)
+
+
+if __name__ == "__main__":
+    main()

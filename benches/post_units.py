@@ -1,0 +1,35 @@
+"""Unit ratios from the currents that benches/units.spice printed."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.figures import print_figure  # noqa: E402
+from measure.readers import read_figures  # noqa: E402
+from measure.units import unit_ratios  # noqa: E402
+
+
+def figures(log_text):
+    currents = read_figures(log_text, required=("msb_current", "lsb_current"),
+                            repeated=("msb_current", "lsb_current"))
+    ratios = unit_ratios(currents["msb_current"], currents["lsb_current"])
+    return ratios
+
+
+def main():
+    log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    ratios = figures(log.read_text())
+
+    # A row's statistic takes one value a sample, so each seed reports the next unit in turn
+    # and the 30 seeds cover every MSB unit twice and 30 of the LSB cells.
+    seed = int(os.environ["SIGNOFF_SEED"])
+    print_figure("msb_rel", ratios.msb_rel[(seed - 1) % len(ratios.msb_rel)])
+    print_figure("lsb_rel", ratios.lsb_rel[(seed - 1) % len(ratios.lsb_rel)])
+    print_figure("bias_ratio", ratios.bias_ratio)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,84 @@
+"""End-point INL, DNL and sample error of the 10-bit converter."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+FULL_CODE = 1023
+
+
+@dataclass(frozen=True)
+class Linearity:
+    lsb: float
+    inl: dict
+    dnl: dict
+    inl_lsb: float
+    dnl_lsb: float
+
+
+def _codes_and_values(codes, values):
+    codes = np.asarray(codes)
+    values = np.asarray(values, dtype=float)
+    if codes.ndim != 1 or values.ndim != 1 or codes.size != values.size:
+        raise ValueError("codes and values must be two lists of equal length")
+    if codes.size == 0:
+        raise ValueError("no samples")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("values hold NaN or inf")
+
+    if codes.dtype.kind not in "iu":
+        as_float = codes.astype(float)
+        if not np.all(np.isfinite(as_float)) or np.any(as_float != np.round(as_float)):
+            raise ValueError("codes must be whole numbers")
+    codes = codes.astype(np.int64)
+    if codes.min() < 0 or codes.max() > FULL_CODE:
+        raise ValueError(f"codes must lie in 0 to {FULL_CODE}")
+    return codes, values
+
+
+def _endpoints(codes, values):
+    ends = []
+    for end in (0, FULL_CODE):
+        hits = values[codes == end]
+        if hits.size == 0:
+            raise ValueError(f"code {end} is missing")
+        ends.append(float(hits.mean()))
+    zero, full = ends
+    if not full > zero:
+        raise ValueError(f"full scale is not positive: V({FULL_CODE}) - V(0) = {full - zero:g}")
+    return zero, (full - zero) / FULL_CODE
+
+
+def endpoint_inl_dnl(codes, values):
+    codes, values = _codes_and_values(codes, values)
+    if np.unique(codes).size != codes.size:
+        raise ValueError("a code is given twice")
+
+    order = np.argsort(codes)
+    codes = codes[order]
+    values = values[order]
+    zero, lsb = _endpoints(codes, values)
+
+    inl = (values - zero) / lsb - codes
+
+    # DNL only where both codes of a step were simulated
+    pairs = np.flatnonzero(np.diff(codes) == 1)
+    if pairs.size == 0:
+        raise ValueError("no two adjacent codes, so no DNL")
+    dnl = (values[pairs + 1] - values[pairs]) / lsb - 1.0
+
+    return Linearity(
+        lsb=float(lsb),
+        inl={int(c): float(x) for c, x in zip(codes, inl)},
+        dnl={int(codes[i]): float(x) for i, x in zip(pairs, dnl)},
+        inl_lsb=float(np.max(np.abs(inl))),
+        dnl_lsb=float(np.max(np.abs(dnl))),
+    )
+
+
+def endpoint_error(codes, values):
+    """Largest |error| in LSB against the end-point line; repeated end codes are averaged."""
+    codes, values = _codes_and_values(codes, values)
+    zero, lsb = _endpoints(codes, values)
+    error = (values - zero) / lsb - codes
+    return float(np.max(np.abs(error)))

@@ -1,0 +1,60 @@
+"""Step settling time from a transient record."""
+
+import math
+
+import numpy as np
+
+
+def _record(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
+        raise ValueError("t and v must be two lists of equal length")
+    if t.size < 2:
+        raise ValueError("a record needs at least two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("record holds NaN or inf")
+    # ngspice can repeat a time point at a breakpoint, so equal times are allowed
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time is not sorted")
+    return t, v
+
+
+def settling_time(t, v, t_edge, v_final, tol):
+    """Time from t_edge after which |v - v_final| <= tol holds to the end of the record."""
+    t, v = _record(t, v)
+    for name, value in (("t_edge", t_edge), ("v_final", v_final), ("tol", tol)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not a finite number")
+    if not tol > 0:
+        raise ValueError("tol must be positive")
+    if not t[0] <= t_edge < t[-1]:
+        raise ValueError(f"record from {t[0]:g} to {t[-1]:g} does not span the edge at {t_edge:g}")
+
+    error = v - v_final
+    outside = np.flatnonzero(np.abs(error) > tol)
+    if outside.size == 0:
+        raise ValueError("record is within tolerance throughout, so no step is seen")
+    if outside[-1] == t.size - 1:
+        raise ValueError("record ends outside the tolerance band")
+
+    # last exit from the band, interpolated on the segment that re-enters it
+    i = outside[-1]
+    bound = v_final + math.copysign(tol, error[i])
+    if t[i + 1] == t[i]:
+        t_settled = t[i + 1]
+    else:
+        t_settled = t[i] + (bound - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
+
+    if t_settled <= t_edge:
+        raise ValueError("record settles before the edge, so no step is seen after it")
+    return float(t_settled - t_edge)
+
+
+def worst(times):
+    values = [float(x) for x in times]
+    if not values:
+        raise ValueError("no settling times")
+    if any(math.isnan(x) for x in values):
+        raise ValueError("a settling time is NaN")
+    return max(values)

@@ -1,0 +1,69 @@
+"""Sample averages and SFDR of a coherent tone record."""
+
+import math
+
+import numpy as np
+
+
+def period_average(t, v, t_start, period, count):
+    """Trapezoid average of v over each of count periods from t_start."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1 or t.size != v.size or t.size < 2:
+        raise ValueError("t and v must be two lists of equal length, at least two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("record holds NaN or inf")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time is not sorted")
+    if not (math.isfinite(t_start) and math.isfinite(period) and period > 0):
+        raise ValueError("t_start and period must be finite, period positive")
+    if int(count) != count or count < 1:
+        raise ValueError("count must be a positive whole number")
+    count = int(count)
+
+    # the stop time of a tran run and t_start + count * period can differ in the last
+    # bit, so an end short by less than 1e-6 period is taken as covered
+    bounds = t_start + period * np.arange(count + 1)
+    slack = 1e-6 * period
+    if bounds[0] < t[0] - slack or bounds[-1] > t[-1] + slack:
+        raise ValueError(
+            f"record from {t[0]:g} to {t[-1]:g} does not cover {count} periods from {t_start:g}"
+        )
+    bounds = np.clip(bounds, t[0], t[-1])
+
+    # running integral at the samples, then at each bound
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    k = np.clip(np.searchsorted(t, bounds, side="right") - 1, 0, t.size - 1)
+    v_bound = np.interp(bounds, t, v)
+    integral = area[k] + (bounds - t[k]) * (v[k] + v_bound) / 2
+
+    return (np.diff(integral) / period).tolist()
+
+
+def sfdr_dbc(samples, cycles):
+    """SFDR in dBc with the fundamental exactly in bin cycles, DC left out."""
+    x = np.asarray(samples, dtype=float)
+    if x.ndim != 1:
+        raise ValueError("samples must be one list")
+    if not np.all(np.isfinite(x)):
+        raise ValueError("samples hold NaN or inf")
+    n = x.size
+    half = n // 2
+    if int(cycles) != cycles or not 1 <= cycles <= half - 1:
+        raise ValueError(f"cycles must be a whole number from 1 to {half - 1} for {n} samples")
+    cycles = int(cycles)
+
+    # one-sided power, so the Nyquist bin of an even record counts once, as DC would
+    power = np.abs(np.fft.rfft(x)[: half + 1]) ** 2
+    power[1:half] *= 2
+    if n % 2 == 1:
+        power[half] *= 2
+
+    fundamental = power[cycles]
+    spurs = np.delete(power[1:], cycles - 1)
+    spur = spurs.max()
+    if not fundamental > 0:
+        raise ValueError("no fundamental")
+    if not spur > 0:
+        raise ValueError("no spur at all, so the record cannot be a sampled waveform")
+    return float(10 * np.log10(fundamental / spur))

@@ -1,0 +1,107 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure.settling import settling_time, worst
+
+TAU = 0.25e-9
+FULL_SCALE = 0.4
+TOL = 0.5 * 0.391e-3
+EDGE = 2e-9
+
+
+def step_record(rising, tau=TAU, step=5e-12, stop=8e-9, level=0.8):
+    t = np.arange(0.0, stop + step / 2, step)
+    settled = np.where(t < EDGE, 0.0, 1 - np.exp(-(t - EDGE) / tau))
+    swing = FULL_SCALE * (settled if rising else 1 - settled)
+    return t, level + swing
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_exponential_step_settles_in_tau_ln(rising):
+    t, v = step_record(rising)
+    final = 0.8 + (FULL_SCALE if rising else 0.0)
+    expected = TAU * math.log(FULL_SCALE / TOL)
+    assert settling_time(t, v, EDGE, final, TOL) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_wrong_final_value_never_settles(rising):
+    t, v = step_record(rising)
+    start = 0.8 + (0.0 if rising else FULL_SCALE)
+    with pytest.raises(ValueError):
+        settling_time(t, v, EDGE, start, TOL)
+
+
+def test_crossing_is_interpolated():
+    t = [0.0, 1.0, 2.0, 3.0]
+    assert settling_time(t, [0.0, 0.0, 1.0, 1.0], 1.0, 1.0, 0.1) == pytest.approx(0.9, abs=1e-12)
+    assert settling_time(t, [1.0, 1.0, 0.0, 0.0], 1.0, 0.0, 0.1) == pytest.approx(0.9, abs=1e-12)
+    assert settling_time(t, [0.0, 0.0, 1.0, 1.0], 0.5, 1.0, 0.1) == pytest.approx(1.4, abs=1e-12)
+
+
+def test_last_exit_of_a_ringing_step_counts():
+    t = np.linspace(0, 20e-9, 20001)
+    ring = np.where(t < EDGE, -1.0, np.exp(-(t - EDGE) / 2e-9) * np.cos(2 * np.pi * (t - EDGE) / 1e-9))
+    tol = 0.05
+    # |ring| stays below tol after the last peak that exceeds it
+    peaks = [n * 0.5e-9 for n in range(40) if math.exp(-n * 0.5e-9 / 2e-9) > tol]
+    last_peak = peaks[-1]
+    result = settling_time(t, ring, EDGE, 0.0, tol)
+    assert last_peak < result < last_peak + 0.25e-9
+
+
+def test_repeated_time_point_is_accepted():
+    t = [0.0, 1.0, 1.0, 2.0, 3.0]
+    v = [0.0, 0.0, 0.95, 1.0, 1.0]
+    assert settling_time(t, v, 0.5, 1.0, 0.1) == pytest.approx(0.5, abs=1e-12)
+
+
+@pytest.mark.parametrize(
+    "t, v, edge, final, tol",
+    [
+        ([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 1.0, 0.5], 1.0, 1.0, 0.1),
+        ([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 1.0, 1.0], -0.5, 1.0, 0.1),
+        ([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 1.0, 1.0], 3.0, 1.0, 0.1),
+        ([0.0, 1.0, 2.0, 3.0], [1.0, 1.0, 1.0, 1.0], 1.0, 1.0, 0.1),
+        ([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 1.0, 1.0], 2.0, 1.0, 0.1),
+        ([0.0, 2.0, 1.0, 3.0], [0.0, 0.0, 1.0, 1.0], 0.5, 1.0, 0.1),
+        ([0.0, 1.0, float("nan"), 3.0], [0.0, 0.0, 1.0, 1.0], 0.5, 1.0, 0.1),
+        ([0.0, 1.0, 2.0, 3.0], [0.0, float("nan"), 1.0, 1.0], 0.5, 1.0, 0.1),
+        ([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 1.0], 0.5, 1.0, 0.1),
+        ([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 1.0, 1.0], 0.5, 1.0, 0.0),
+        ([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 1.0, 1.0], 0.5, float("nan"), 0.1),
+        ([], [], 0.5, 1.0, 0.1),
+    ],
+    ids=[
+        "ends outside", "edge before record", "edge at end", "no step",
+        "settled before edge", "unsorted", "nan time", "nan value", "length",
+        "zero tol", "nan final", "empty",
+    ],
+)
+def test_settling_refuses(t, v, edge, final, tol):
+    with pytest.raises(ValueError):
+        settling_time(t, v, edge, final, tol)
+
+
+@pytest.mark.parametrize("times", [[2.1e-9, 1.7e-9], [1.7e-9, 2.1e-9]])
+def test_worst_in_both_orders(times):
+    assert worst(times) == 2.1e-9
+
+
+def test_worst_of_rise_and_fall():
+    t, rise = step_record(True)
+    _, fall = step_record(False, tau=1.2 * TAU)
+    rise_time = settling_time(t, rise, EDGE, 0.8 + FULL_SCALE, TOL)
+    fall_time = settling_time(t, fall, EDGE, 0.8, TOL)
+    assert fall_time == pytest.approx(1.2 * rise_time, rel=0.01)
+    assert fall_time > rise_time
+    assert worst([rise_time, fall_time]) == fall_time
+    assert worst([fall_time, rise_time]) == fall_time
+
+
+@pytest.mark.parametrize("times", [[], [1e-9, float("nan")]])
+def test_worst_refuses(times):
+    with pytest.raises(ValueError):
+        worst(times)
