@@ -18,25 +18,30 @@ from measure.spectrum import period_average  # noqa: E402
 PERIOD = stimulus.TRIM_PERIOD
 CLOCK_DELAY = PERIOD / 2        # rising edges at 25 ns + k * 50 ns; data moves on the k * 50 ns marks
 RESET_END = 2 * PERIOD
-TRIM_ALLOWANCE = 165            # cycles from TRIM to the trimmed sweep; the limit is 160
+TRIM_ALLOWANCE = 150            # cycles from TRIM to the trimmed sweep; a trim takes about 143
 CODES = stimulus.SWEEP_CODES
+
+# The untrimmed sweep holds the end codes and both codes of every carry. Inside a segment the
+# calibration word does not change, so the middle segment adds nothing untrimmed that the
+# trimmed sweep does not show, and leaving it out saves a fifth of the run.
+UNTRIMMED_CODES = [code for code in CODES if code in (0, 1023) or code % 64 in (0, 63)]
 WORD_LSB = 0.25                 # one calibration word of the one-sided search, in LSB of the output step
 
 
-def schedule(start):
+def schedule(start, codes):
     """DATA changes of one sweep starting at time start, and the sample window of each code."""
-    changes = [(start + i * PERIOD, code) for i, code in enumerate(CODES)]
+    changes = [(start + i * PERIOD, code) for i, code in enumerate(codes)]
     # code i is registered, decoded, and passed by the drivers at the falling edge two cycles on
-    windows = [start + (i + 3) * PERIOD - 12e-9 for i in range(len(CODES))]
+    windows = [start + (i + 3) * PERIOD - 12e-9 for i in range(len(codes))]
     return changes, windows
 
 
 def build_deck(workdir):
     first_start = RESET_END + PERIOD
-    first, first_windows = schedule(first_start)
-    trim_at = first_start + (len(CODES) + 3) * PERIOD
+    first, first_windows = schedule(first_start, UNTRIMMED_CODES)
+    trim_at = first_start + (len(UNTRIMMED_CODES) + 3) * PERIOD
     second_start = trim_at + TRIM_ALLOWANCE * PERIOD
-    second, second_windows = schedule(second_start)
+    second, second_windows = schedule(second_start, CODES)
     stop = second_start + (len(CODES) + 3) * PERIOD
 
     macro = (ROOT / "spice/nuncal_macro.spice").read_text().replace("$ROOT", str(ROOT))
@@ -56,9 +61,9 @@ def build_deck(workdir):
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=15
 save v(outp) v(outn) v(trim) v(trim_done) v(trim_fault)
-tran 1n {stop:.6e}
+tran 1n {stop:.6e} 0 10n
 wrdata {workdir}/linearity.txt v(outn)-v(outp) v(trim) v(trim_done) v(trim_fault)
 .endc
 .end
@@ -73,11 +78,11 @@ def crossing(time, values, level, after=0.0):
     return None
 
 
-def sweep(record, windows):
+def sweep(record, windows, codes):
     values = []
     for start in windows:
         values.append(period_average(record["time"], record["out"], start, 10e-9, 1)[0])
-    return endpoint_inl_dnl(CODES, values)
+    return endpoint_inl_dnl(codes, values)
 
 
 def parse_trace(text):
@@ -108,19 +113,21 @@ def main():
     deck_path = workdir / "linearity.sp"
     deck_path.write_text(deck)
 
-    run = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (workdir / "linearity.log").write_text(run.stdout)
-    if run.returncode != 0 or "Simulation interrupted" in run.stdout or "Error" in run.stdout.replace("Reference", ""):
-        print(run.stdout[-3000:])
+    log_path = workdir / "linearity.log"
+    with log_path.open("w") as log:
+        status = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    output = log_path.read_text(errors="replace")
+    if status != 0 or "Simulation interrupted" in output or re.search(r"^Error", output, re.M):
+        print(output[-3000:])
         raise SystemExit("linearity: ngspice failed")
 
     names = ["out", "trim", "trim_done", "trim_fault"]
     record = read_wrdata(workdir / "linearity.txt", names)
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
 
-    untrimmed = sweep(record, first_windows)
-    trimmed = sweep(record, second_windows)
+    untrimmed = sweep(record, first_windows, UNTRIMMED_CODES)
+    trimmed = sweep(record, second_windows, CODES)
 
     trim_edge = crossing(record["time"], record["trim"], vddd / 2)
     done_edge = crossing(record["time"], record["trim_done"], vddd / 2, after=trim_edge or 0.0)
@@ -129,7 +136,7 @@ def main():
     rising = [CLOCK_DELAY + k * PERIOD for k in range(int(done_edge / PERIOD) + 2)]
     cycles = sum(1 for edge in rising if trim_edge < edge < done_edge)
 
-    searches, words, carry_x30, (logic_cycles, fault) = parse_trace(run.stdout)
+    searches, words, carry_x30, (logic_cycles, fault) = parse_trace(output)
     saturated = sum(1 for value, clamped in words.values() if clamped or value in (1, 127))
     saturated += sum(1 for code in searches if code in (0, 127))
 

@@ -24,8 +24,9 @@ def main():
     ratios = figures(log.read_text())
 
     # A row's statistic takes one value a sample, so each seed reports the next unit in turn
-    # and the 30 seeds cover every MSB unit twice and 30 of the LSB cells.
-    seed = int(os.environ["SIGNOFF_SEED"])
+    # and the 30 seeds cover every MSB unit twice and 30 of the LSB cells. A run without
+    # mismatch has no seed and reports the first.
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     print_figure("msb_rel", ratios.msb_rel[(seed - 1) % len(ratios.msb_rel)])
     print_figure("lsb_rel", ratios.lsb_rel[(seed - 1) % len(ratios.lsb_rel)])
     print_figure("bias_ratio", ratios.bias_ratio)

@@ -3,7 +3,7 @@
 import math
 
 DATA_BITS = 10
-EDGE = 100e-12          # data and control edges at the pins
+EDGE = 50e-12           # data and control edges at the pins, on the clock edges
 CLOCK_EDGE = 50e-12
 SOURCE_OHMS = 50
 NORMAL_PERIOD = 4e-9    # 250 MHz

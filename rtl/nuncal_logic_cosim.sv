@@ -15,8 +15,11 @@
 // Trace values are exact integers: offset_x2 is c_1 - c1x (twice the offset o), sum and
 // mean_x15 are both the code sum S (m = S/15), and carry_x30 is 30 d = 2 S - 1920 - 15 offset_x2,
 // all in calibration words.
+// The benches leave CLK_TO_Q_PS at 0 and delay the clock bridge instead. A delay scheduled
+// inside Icarus puts a breakpoint where ngspice may then reject the time step, and the Icarus
+// bridge cannot go back in time ("time reversal in Icarus Shim VPI").
 module nuncal_logic_cosim #(
-  parameter int CLK_TO_Q_PS = 150
+  parameter int CLK_TO_Q_PS = 0
 ) (
   input  wire [15:0] in_vec,
   output wire [23:0] out_high,

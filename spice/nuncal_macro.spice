@@ -6,11 +6,15 @@
 
 * logic inputs
 * Equal thresholds at half VDDD: a band between them makes X pulses that Icarus takes as
-* clock edges. 40 ps stands for the input buffers ahead of the flip-flops.
-AIN [CLK RST_N TRIM SCAN_EN SCAN_IN CMP_OUT DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0] [d_clk d_rst_n d_trim d_scan_en d_scan_in d_cmp_out d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0] nuncal_logic_in
+* clock edges. 40 ps stands for the input buffers ahead of the flip-flops. The clock bridge
+* adds the 150 ps clock-to-output delay of the registers, which ngspice handles better here
+* than inside Icarus.
+ACLKIN [CLK] [d_clk] nuncal_clock_in
+.model nuncal_clock_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=190p fall_delay=190p)
+AIN [RST_N TRIM SCAN_EN SCAN_IN CMP_OUT DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0] [d_rst_n d_trim d_scan_en d_scan_in d_cmp_out d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0] nuncal_logic_in
 .model nuncal_logic_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=40p fall_delay=40p)
 
-* logic, one input and one output vector; the clock-to-output delay is inside the wrapper
+* logic, one input and one output vector
 ALOGIC [d_clk d_rst_n d_trim d_scan_en d_scan_in d_cmp_out d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0] [d_msb_d15 d_msb_d14 d_msb_d13 d_msb_d12 d_msb_d11 d_msb_d10 d_msb_d9 d_msb_d8 d_msb_d7 d_msb_d6 d_msb_d5 d_msb_d4 d_msb_d3 d_msb_d2 d_msb_d1 d_msb_t15 d_msb_t14 d_msb_t13 d_msb_t12 d_msb_t11 d_msb_t10 d_msb_t9 d_msb_t8 d_msb_t7 d_msb_t6 d_msb_t5 d_msb_t4 d_msb_t3 d_msb_t2 d_msb_t1 d_lsb_d5 d_lsb_d4 d_lsb_d3 d_lsb_d2 d_lsb_d1 d_lsb_d0 d_lsb_t d_cal_d6 d_cal_d5 d_cal_d4 d_cal_d3 d_cal_d2 d_cal_d1 d_cal_d0 d_cal_t6 d_cal_t5 d_cal_t4 d_cal_t3 d_cal_t2 d_cal_t1 d_cal_t0 d_cmp_en d_cmp_chop d_trim_done d_trim_fault d_scan_out] nuncal_logic
 .model nuncal_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/nuncal_logic_cosim.vvp"])
 

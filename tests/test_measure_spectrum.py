@@ -133,6 +133,14 @@ def test_quantised_tone_against_a_direct_dft():
     assert sfdr_dbc(codes, CYCLES) == pytest.approx(expected, abs=1e-6)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: this first expectation (70 to 90 dBc for an ideal "
+                   "10-bit tone) was a guess; the direct DFT above gives 67.18 dBc")
+def test_quantised_tone_first_expectation():
+    n = np.arange(SAMPLES)
+    codes = np.round(511.5 + 511.5 * 10 ** (-1 / 20) * np.sin(2 * np.pi * CYCLES * n / SAMPLES))
+    assert 70 <= sfdr_dbc(codes, CYCLES) <= 90
+
+
 @pytest.mark.parametrize("cycles", [0, 128, 129, -3, 2.5])
 def test_sfdr_refuses_a_bin_out_of_range(cycles):
     with pytest.raises(ValueError):

@@ -15,7 +15,7 @@ module test_cosim_wrapper;
   wire  [15:0] in_vec = {clk, rst_n, trim, scan_en, scan_in, cmp_out, data};
   wire  [55:0] out_vec;
 
-  nuncal_logic_cosim wrapper (
+  nuncal_logic_cosim #(.CLK_TO_Q_PS(150)) wrapper (
     .in_vec   (in_vec),
     .out_high (out_vec[55:32]),
     .out_low  (out_vec[31:0])

@@ -1,0 +1,81 @@
+# Nuncal
+
+Nuncal is a 10-bit, 250 MS/s current-steering transmit DAC hard macro for one I/Q baseband
+channel on IHP SG13G2, built from sg13_lv devices. Its fifteen thermometer MSB units are kept
+small, and a production trim measures each of them against the LSB array and stores a
+correction word for every thermometer code. A 7-bit calibration DAC adds that word to the
+output in normal mode, which keeps the end-point INL within 1 LSB.
+
+```
+ DATA[9:0] CLK RST_N TRIM SCAN_*                         IREF (62.5 uA sunk)
+     |                                                      |
+ +---v---------------------------+  cmp_out  +--------------v--+
+ | nuncal_logic (SystemVerilog)  |<----------| comparator      |
+ | input register, decoder,      |  en, chop | trim loads, chop|
+ | 15 x 7 table, trim engine     |---------->| preamp, latch   |
+ +---+---------------------------+           +--^---------^----+
+     | 53 outputs, each through a kit buffer    | TRIMP   | TRIMN      +--------+
+ +---v-------------------------------------+    |         |            |  bias  |
+ | clock_buffer + 28 switch_cells           |----+---------+            +-+----+-+
+ | (latch drivers, P/N/trim NMOS switches)  |---> OUTP, OUTN  (100 ohm    | VBM  | VBL
+ +---^---------------------^----------------+      and 2 pF each)         |      |
+     | 15 units, 6 LSB bits | 7 calDAC bits                               |      |
+ +---+----------------------+--+   +--------------------+                 |      |
+ | array: 60 segments, 64 LSB  |   | caldac: 7 bits,    |<----------------+------+
+ | cells, dummy, two replicas  |   | quarter, pedestal  |
+ +-----------------------------+   +--------------------+
+```
+
+## Results
+
+Every figure below is from the schematic (the array is not drawn yet) and names the run that
+made it; the runs are `signoff sim signoff/nuncal.toml BENCH --corner C`, and the whole
+sign-off is `signoff run signoff/nuncal.toml`. Figures from the model and from an extracted
+layout do not exist yet.
+
+RESULTS_TABLE
+
+Rows that are not met or not built stand in `signoff/pending`, which CI prints.
+
+## Using it
+
+On a fresh machine of this kind (ngspice, Icarus Verilog, Yosys and the IHP kit installed,
+with `$PDK_ROOT` set):
+
+| What | Command |
+|---|---|
+| main job: the whole converter at typical, a trim and then the tone | `make main` |
+| tests: the project's own tests, then the whole sign-off | `make test` |
+
+`.ci/run` installs the Python packages and calls `make test`. One bench at one corner runs
+with `make sim BENCH=function CORNER=slow`.
+
+The project needs the `signoff` command, the sign-off that every landing must pass. Its last
+line decides: only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA, VDDD, VSS | supply | 1.08 to 1.32 V, equal; VDDD feeds the drivers, clock buffer and logic |
+| IREF | in | 62.5 uA sunk by the macro, present at least 20 us before TRIM rises |
+| OUTP, OUTN | out | current outputs, each 100 ohm to VDDA with 2 pF |
+| CLK | in | 250 MHz in normal mode, 20 MHz during a trim |
+| RST_N | in | asynchronous reset; the table resets to word 64 |
+| DATA[9:0] | in | offset binary, registered on CLK rising |
+| TRIM | in | a rising edge after reset starts a trim; held high through a reset it starts nothing |
+| TRIM_DONE, TRIM_FAULT | out | trim finished; a word or a search saturated, or unit 1 moved |
+| SCAN_EN, SCAN_IN, SCAN_OUT | in, in, out | 105-bit table shift, word 1 first, MSB first, ignored during a trim |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file: bias, array, switch_cell, clock_buffer, caldac, comparator, and the levels above them (nuncal_core, nuncal_macro) |
+| rtl/ | the logic, and the wrapper that runs it in ngspice through d_cosim |
+| benches/ | the sign-off benches, their generators and post scripts, and block design benches |
+| measure/ | INL and DNL, settling, SFDR and unit ratios, used by the benches |
+| tests/ | tests of the measurements and post scripts, logic testbenches, planted faults |
+| signoff/ | the configuration, the locked limits and the open items |
+| doc/ | design notes and the design review |

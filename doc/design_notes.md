@@ -1,0 +1,74 @@
+# Design notes
+
+Each design failure met while building Nuncal, with its cause and fix. Figures are from the
+schematic unless a note says otherwise.
+
+## Bias and array
+
+**Replica drains did not follow the units.** With plain diode replicas the replica devices
+run at Vds = Vgs (about 0.68 V), while the units' common-source nodes sit at VDDD minus the
+switch Vgs: 0.47 V at the slow corner and 0.84 V at the fast one. The MSB segment (l = 5 um)
+and the LSB cell (l = 18 um) have different gds/Id, so the MSB to LSB ratio moved with supply.
+Each replica now carries an always-on switch (gate at VDDD) inside its diode loop, scaled to
+the current of the units it copies, so its drains sit where the units' sources do. At 1.32 V
+the switch drain (the diode node, about 0.69 V) falls below the units' source level and the
+switch leaves saturation, so the replica tracks only part of the way there. The units bench
+without mismatch gives a bias ratio of 1.0010 at tt, 0.9984 at slow and 1.0056 at fast
+(`signoff sim signoff/nuncal.toml units --corner C --samples 0`). A table trimmed at tt and
+reloaded at fast would therefore see a carry step about 0.29 LSB larger, and at slow 0.17 LSB
+smaller; a reload run that shows this on the whole converter is not built yet.
+
+**Devices in moderate inversion matched poorly and had low output resistance.** The first
+unit sizes (Vgs about 0.47 V) gave gds/Id of 0.12 /V on the LSB cell and 0.2 /V on the
+segment. The units now run near Vov = 0.3 V (LSB cell w = 0.9 um, l = 18 um; segment
+w = 4 um, l = 5 um), which lowers gm/Id to about 5 for matching and narrows the gds/Id gap.
+
+## Comparator
+
+**The SR latch sat metastable after the operating point.** With the StrongARM in reset both
+set inputs of the NAND latch are high, and the symmetric latch came out of the operating point
+at VDDD/2. CMP_OUT then sat on the logic's input threshold and the bridge into the logic
+toggled without end. The reset NAND now takes CMP_EN as a third input, so CMP_OUT rests at 0
+in normal mode.
+
+**Small decisions followed the previous one.** The NAND SR latch loaded the StrongARM outputs
+with a capacitance that depends on the held state, which acted as more than 1 mV of offset
+towards the last decision. Each latch output now drives one inverter, and a dummy inverter
+balances the SR latch outputs.
+
+**The preamplifier gain came out at 3.6 instead of 8.** Its gates sit at VDDA - 0.19 V, so a
+0.3 V load drop leaves the pair about 0.1 V of drain margin. We kept one stage and made the
+latch quiet and well matched enough to sit behind a gain of about 4.4 (3.4 at fast).
+
+**Noise and settling of the first preamplifier.** At 10 uA a side the preamplifier alone made
+127 uV of noise, and at the slow corner its 3.7 ns pole left 0.1 mV of error after a 37 mV
+step, so a 0.1 mV trial came out wrong. The pair now runs at 80 uA a side with 3.7 kOhm loads
+and 430 fF output capacitors; the estimate from .noise is 88 uV at tt, and a 40 mV step
+settles to about 12 uV at the strobe at the slow corner (comparator design benches in
+benches/blocks, typical deck with the corner edited for slow and fast).
+
+**Latch kickback moved the load nodes.** Up to 20 uV reached the load nodes against the input
+before the latch committed. Larger preamplifier capacitors and a slower latch bring this to
+15 uV or less at every corner.
+
+## Logic and cosimulation
+
+**The cosimulated logic hung.** ngspice's Icarus bridge carries at most 32 bits a port and
+hangs on a wider one, so the 56-bit output vector stopped the simulation at its first change.
+The wrapper now sends the outputs as two ports (24 and 32 bits), which ngspice still lists as
+one vector of 56 nodes. A stale build of the wrapper made the same hang later, so every bench
+now builds it from the Makefile (`make rtl`).
+
+**Bridge X pulses counted as clock edges.** An input bridge with a band between its two
+thresholds emits X while an edge passes, and Icarus counts 0 to X and X to 1 as two rising
+edges. The input bridges use one threshold at VDDD/2.
+
+## Simulation time
+
+**XSPICE forces trtol to 1.** Any A device makes ngspice cut trtol from 7 to 1, which halved
+the time step on the whole converter. Every deck sets `xtrtol=7`. With reltol = 1e-3 instead of
+1e-4 the settled output levels agreed to within 1 uV (0.003 LSB) on a 250 MHz code ramp, at
+half the CPU time; the option is set once in the configuration.
+
+**A small tstep capped the step.** `tran 10p` limits the step to 10 ps for the whole run;
+the decks use `tran 1n`.
