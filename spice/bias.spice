@@ -31,8 +31,8 @@ XPT VBT VP VDDA VDDA sg13_lv_pmos w=9u l=2u
 XNT VBT VBT VSS VSS sg13_lv_nmos w=2u l=1u
 
 * decoupling
-* VBM takes the switches' Cgd kicks; 4 pF keeps them under 0.1 mV. VBL gets 1 pF only,
+* VBM takes the switches' kicks on a full-scale step; 30 pF brings them to about 1 mV. VBL gets 1 pF only,
 * because its replica must settle with tau under 100 ns on about 25 pF of gates.
-XCM VBM VSS cap_cmim w=52u l=52u
+XCM VBM VSS cap_cmim w=140u l=140u
 XCL VBL VSS cap_cmim w=26u l=26u
 .ends bias

@@ -16,7 +16,7 @@ AIN [RST_N TRIM SCAN_EN SCAN_IN CMP_OUT DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA
 
 * logic, one input and one output vector
 ALOGIC [d_clk d_rst_n d_trim d_scan_en d_scan_in d_cmp_out d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0] [d_msb_d15 d_msb_d14 d_msb_d13 d_msb_d12 d_msb_d11 d_msb_d10 d_msb_d9 d_msb_d8 d_msb_d7 d_msb_d6 d_msb_d5 d_msb_d4 d_msb_d3 d_msb_d2 d_msb_d1 d_msb_t15 d_msb_t14 d_msb_t13 d_msb_t12 d_msb_t11 d_msb_t10 d_msb_t9 d_msb_t8 d_msb_t7 d_msb_t6 d_msb_t5 d_msb_t4 d_msb_t3 d_msb_t2 d_msb_t1 d_lsb_d5 d_lsb_d4 d_lsb_d3 d_lsb_d2 d_lsb_d1 d_lsb_d0 d_lsb_t d_cal_d6 d_cal_d5 d_cal_d4 d_cal_d3 d_cal_d2 d_cal_d1 d_cal_d0 d_cal_t6 d_cal_t5 d_cal_t4 d_cal_t3 d_cal_t2 d_cal_t1 d_cal_t0 d_cmp_en d_cmp_chop d_trim_done d_trim_fault d_scan_out] nuncal_logic
-.model nuncal_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/nuncal_logic_cosim.vvp"])
+.model nuncal_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/nuncal_logic_cosim.vvp"] irreversible=1)
 
 * flip-flop outputs as analog edges
 * 80 ps edges stand for a flip-flop's own output stage; the kit buffer behind reshapes them

@@ -1,0 +1,81 @@
+"""Settling bench: full-scale steps from the falling CLK edge that passes them to within 0.5 LSB."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import make_decks  # noqa: E402
+from measure.figures import print_figure  # noqa: E402
+from measure.readers import read_wrdata  # noqa: E402
+from measure.settling import settling_time, worst  # noqa: E402
+from measure.spectrum import period_average  # noqa: E402
+
+PERIOD = make_decks.PERIOD
+WINDOW = make_decks.SETTLING_WINDOW
+TOLERANCE_LSB = 0.5
+
+
+def falling_edges(time, clock, level):
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    edges = []
+    for k in np.flatnonzero((clock[:-1] >= level) & (clock[1:] < level)):
+        edges.append(time[k] + (level - clock[k]) * (time[k + 1] - time[k]) / (clock[k + 1] - clock[k]))
+    return edges
+
+
+def edge_near(edges, nominal):
+    """The falling edge within a quarter period of its nominal time."""
+    near = [edge for edge in edges if abs(edge - nominal) < PERIOD / 4]
+    if len(near) != 1:
+        raise ValueError(f"{len(near)} falling CLK edges near {nominal * 1e9:.3f} ns, where one is expected")
+    return near[0]
+
+
+def step_times(time, out, clock, vddd):
+    """Settling time of each step, from the falling edge that passes it, in seconds."""
+    time = np.asarray(time, dtype=float)
+    out = np.asarray(out, dtype=float)
+    edges = falling_edges(time, clock, vddd / 2)
+    nominal_steps, nominal_last = make_decks.settling_edges()
+    starts = [edge_near(edges, nominal) for nominal in nominal_steps]
+    ends = starts[1:] + [edge_near(edges, nominal_last)]
+
+    # each step settles to the mean over the last WINDOW before the next one
+    finals = [period_average(time, out, end - WINDOW, WINDOW, 1)[0] for end in ends]
+    codes = make_decks.SETTLING_CODES[1:]
+    if (finals[0] - finals[1]) * (codes[0] - codes[1]) <= 0:
+        raise ValueError(f"the output moves against the code: {finals[0]:g} V at code {codes[0]}, "
+                         f"{finals[1]:g} V at code {codes[1]}")
+    lsb = abs(finals[0] - finals[1]) / abs(codes[0] - codes[1])
+
+    times = []
+    for start, end, final in zip(starts, ends, finals):
+        first = max(np.searchsorted(time, start, side="right") - 1, 0)
+        last = np.searchsorted(time, end, side="right")
+        times.append(settling_time(time[first:last], out[first:last], start, final, TOLERANCE_LSB * lsb))
+    return times
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"post_settling: {name} is not set")
+    return value
+
+
+def main():
+    folder = Path(setting("SIGNOFF_DIR"))
+    vddd = float(setting("SIGNOFF_VDDD"))
+    record = read_wrdata(folder / "settling.txt", ["out", "clock"])
+    times = step_times(record["time"], record["out"], record["clock"], vddd)
+    print_figure("time_ns", worst(times) * 1e9)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,62 @@
+"""Tone bench: SFDR of the per-period output averages, and the supply power over the record."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import make_decks  # noqa: E402
+from measure.figures import print_figure  # noqa: E402
+from measure.readers import read_wrdata  # noqa: E402
+from measure.spectrum import period_average, sfdr_dbc  # noqa: E402
+
+PERIOD = make_decks.PERIOD
+
+
+def tone_samples(time, out, start, count):
+    """Average of each sample over its whole hold, falling edge to falling edge."""
+    return period_average(time, out, start, PERIOD, count)
+
+
+def supply_power_mw(time, current_a, current_d, vdd, vddd, start, length):
+    """Average power drawn from VA and VD over the record, in mW.
+
+    ngspice gives a source's branch current flowing into its plus node, so a supply that
+    delivers power shows a negative current.
+    """
+    drawn = -(vdd * np.asarray(current_a, dtype=float) + vddd * np.asarray(current_d, dtype=float))
+    power = period_average(time, drawn, start, length, 1)[0]
+    if not power > 0:
+        raise ValueError(f"the supplies take {power:g} W instead of delivering it; check the sign of I(VA) and I(VD)")
+    return 1e3 * power
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"post_tone: {name} is not set")
+    return value
+
+
+def main():
+    folder = Path(setting("SIGNOFF_DIR"))
+    vdd = float(setting("SIGNOFF_VDD"))
+    vddd = float(setting("SIGNOFF_VDDD"))
+    record = read_wrdata(folder / "tone.txt", ["out", "current_a", "current_d"])
+
+    start = make_decks.tone_record_start()
+    count = make_decks.TONE_COUNT
+    samples = tone_samples(record["time"], record["out"], start, count)
+    power = supply_power_mw(record["time"], record["current_a"], record["current_d"], vdd, vddd,
+                            start, count * PERIOD)
+
+    print_figure("sfdr_dbc", sfdr_dbc(samples, make_decks.TONE_CYCLES))
+    print_figure("power_mw", power)
+
+
+if __name__ == "__main__":
+    main()

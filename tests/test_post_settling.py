@@ -1,0 +1,116 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import make_decks, post_settling
+from benches.stimulus import CLOCK_EDGE
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "decks"
+PERIOD = make_decks.PERIOD
+VDDD = 1.08
+LSB = 0.391e-3
+FULL = 1023 * LSB
+DELAY = 0.3e-9
+STEP = 5e-12
+
+
+def clock(time):
+    """CLK as its PULSE source draws it, low before the first rising edge."""
+    phase = np.mod(time - make_decks.CLOCK_DELAY, PERIOD)
+    high = PERIOD / 2 - CLOCK_EDGE
+    level = np.interp(phase, [0, CLOCK_EDGE, CLOCK_EDGE + high, 2 * CLOCK_EDGE + high, PERIOD], [0, 1, 1, 0, 0])
+    return VDDD * np.where(time < make_decks.CLOCK_DELAY, 0.0, level)
+
+
+def record(tau_up, tau_down, polarity=1.0):
+    """Exponential steps that start DELAY after the falling edges that pass them."""
+    steps, last = make_decks.settling_edges()
+    time = np.arange(0.0, last + make_decks.TAIL, STEP)
+    up, down = steps[0] + CLOCK_EDGE / 2 + DELAY, steps[1] + CLOCK_EDGE / 2 + DELAY
+    rise = np.where(time > up, 1 - np.exp(-(time - up) / tau_up), 0.0)
+    fall = np.where(time > down, 1 - np.exp(-(time - down) / tau_down), 0.0)
+    return time, polarity * FULL * rise * (1 - fall), clock(time)
+
+
+def expected(tau):
+    # the crossing of VDDD/2 is half a clock edge after the source starts to fall
+    return DELAY + tau * math.log(FULL / (0.5 * LSB))
+
+
+def test_deck_is_generated():
+    deck = make_decks.settling_deck()
+    assert (ROOT / "benches" / "settling.spice").read_text() == deck
+    assert "wrdata settling.txt v(outn)-v(outp) v(clk)" in deck
+
+
+def test_steps_are_passed_three_periods_apart():
+    steps, last = make_decks.settling_edges()
+    start = make_decks.SETTLING_START
+    assert steps == pytest.approx([start + 5 * PERIOD, start + 8 * PERIOD])
+    assert last == pytest.approx(start + 11 * PERIOD)
+
+
+def test_edges_are_the_falling_crossings():
+    time = np.arange(0.0, 20e-9, STEP)
+    edges = post_settling.falling_edges(time, clock(time), VDDD / 2)
+    first = make_decks.CLOCK_DELAY + PERIOD / 2 + CLOCK_EDGE / 2
+    assert edges == pytest.approx([first + k * PERIOD for k in range(len(edges))], abs=1e-13)
+    assert len(edges) == 4
+
+
+def test_both_steps_settle_in_their_known_times():
+    time, out, clk = record(0.25e-9, 0.2e-9)
+    up, down = post_settling.step_times(time, out, clk, VDDD)
+    assert up == pytest.approx(expected(0.25e-9), rel=0.005)
+    assert down == pytest.approx(expected(0.2e-9), rel=0.005)
+
+
+@pytest.mark.parametrize("taus", [(0.3e-9, 0.2e-9), (0.2e-9, 0.3e-9)])
+def test_the_slower_step_is_the_figure(taus, tmp_path, monkeypatch, capsys):
+    time, out, clk = record(*taus)
+    np.savetxt(tmp_path / "settling.txt", np.column_stack([time, out, time, clk]))
+    printed = run_main(monkeypatch, capsys, tmp_path)
+    assert printed.startswith("time_ns = ")
+    assert float(printed.split("=")[1]) == pytest.approx(1e9 * expected(0.3e-9), rel=0.005)
+
+
+def test_inverted_output_is_refused():
+    time, out, clk = record(0.25e-9, 0.25e-9, polarity=-1.0)
+    with pytest.raises(ValueError):
+        post_settling.step_times(time, out, clk, VDDD)
+
+
+def test_inverted_clock_is_refused():
+    # rising edges where falling ones belong: no falling edge lies near a nominal one
+    time, out, clk = record(0.25e-9, 0.25e-9)
+    with pytest.raises(ValueError):
+        post_settling.step_times(time, out, VDDD - clk, VDDD)
+
+
+def test_step_that_never_settles_is_refused():
+    time, out, clk = record(0.25e-9, 0.25e-9)
+    steps, _ = make_decks.settling_edges()
+    out = out + np.where((time > steps[0] + 2e-9) & (np.mod(time, 1e-9) < 0.5e-9), 2 * LSB, 0.0)
+    with pytest.raises(ValueError):
+        post_settling.step_times(time, out, clk, VDDD)
+
+
+def run_main(monkeypatch, capsys, folder):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
+    post_settling.main()
+    return capsys.readouterr().out
+
+
+def test_missing_file_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(FileNotFoundError):
+        run_main(monkeypatch, capsys, tmp_path)
+
+
+def test_garbled_file_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "settling.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+    with pytest.raises(ValueError):
+        run_main(monkeypatch, capsys, tmp_path)

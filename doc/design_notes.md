@@ -70,5 +70,33 @@ the time step on the whole converter. Every deck sets `xtrtol=7`. With reltol = 
 1e-4 the settled output levels agreed to within 1 uV (0.003 LSB) on a 250 MHz code ramp, at
 half the CPU time; the option is set once in the configuration.
 
+**Looser tolerances stopped the slow corner.** reltol = 3e-3 with xtrtol = 15 was 40% faster
+and gave the same settled levels to 0.05 uV at typical, but at the slow corner the run stopped
+with "timestep too small" at the calibration DAC's bit 0 node (a stack of four long devices at
+0.5 uA) and on a logic buffer output, and at typical both seeds stopped at 13.5 us. We went back
+to reltol = 1e-3 and xtrtol = 7, which ran the same decks through.
+
+**The Icarus bridge cannot take a step back.** When ngspice rejects a time step after the logic
+has seen it, the bridge prints "time reversal" and the logic runs up to 0.1 ns ahead for that
+step. A register delay inside Icarus made this frequent, so the wrapper has none and the
+150 ps clock-to-output delay sits on the clock's input bridge. The linearity bench counts the
+remaining reversals (`cosim_time_reversals`) and fails on any other ngspice error.
+
+**A time step longer than the bridge's output delay stopped runs.** d_cosim delays the logic's
+outputs by its `delay` parameter (1 ns by default). When an analog step runs more than that past
+an input event, the bridge cuts the step short, and at the slow corner one seed then stopped
+with "timestep too small" during the trim. With a 1 ns maximum step (tran 1n) this path is never
+taken, so every deck keeps tstep at 1 ns. The logic's outputs therefore change about 1.2 ns after
+the CLK edge, well inside the 2 ns before the drivers open.
+
+**The linearity bench is slower than its 15 minute budget.** The first version held every
+code for a 20 MHz cycle and took over 30 minutes a run. We put the data edges on the clock
+edges so that they share breakpoints, and cut the untrimmed sweep to the end codes and both
+codes of each carry (32 codes), because the calibration word does not change inside a segment.
+A 10 ns maximum step in the quiet part of each cycle (20% fewer points) and the looser
+tolerances above were two further attempts, and both had to be withdrawn because runs stopped.
+A run now takes the CPU time given in the table below, which is still over the budget; the cost
+is set by about 100 time points per clock cycle at roughly 60 ms each on 1,000 PSP devices.
+
 **A small tstep capped the step.** `tran 10p` limits the step to 10 ps for the whole run;
 the decks use `tran 1n`.
