@@ -36,7 +36,7 @@ def schedule(start, codes):
     return changes, windows
 
 
-def build_deck(workdir):
+def build_deck(workdir, tstep=1e-9):
     first_start = RESET_END + PERIOD
     first, first_windows = schedule(first_start, UNTRIMMED_CODES)
     trim_at = first_start + (len(UNTRIMMED_CODES) + 3) * PERIOD
@@ -63,7 +63,7 @@ def build_deck(workdir):
 set num_threads=1
 set xtrtol=7
 save v(outp) v(outn) v(trim) v(trim_done) v(trim_fault)
-tran 1n {stop:.6e}
+tran {tstep:.3e} {stop:.6e}
 wrdata {workdir}/linearity.txt v(outn)-v(outp) v(trim) v(trim_done) v(trim_fault)
 .endc
 .end
@@ -109,15 +109,23 @@ def parse_trace(text):
 
 def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    deck, first_windows, second_windows, trim_at, second_start = build_deck(workdir)
-    deck_path = workdir / "linearity.sp"
-    deck_path.write_text(deck)
-
-    log_path = workdir / "linearity.log"
-    with log_path.open("w") as log:
-        status = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-    output = log_path.read_text(errors="replace")
+    # ngspice sometimes stops with "timestep too small, cause unrecorded" just as the logic's
+    # outputs change, a fault of the logic bridge rather than of the circuit. A run that stops
+    # is tried again with a slightly shorter step, which takes another numerical path; three
+    # attempts at most, and the count is printed.
+    for attempt, tstep in enumerate((1e-9, 0.95e-9, 0.9e-9), start=1):
+        deck, first_windows, second_windows, trim_at, second_start = build_deck(workdir, tstep)
+        deck_path = workdir / "linearity.sp"
+        deck_path.write_text(deck)
+        log_path = workdir / f"linearity_{attempt}.log"
+        with log_path.open("w") as log:
+            status = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir,
+                                    stdout=log, stderr=subprocess.STDOUT).returncode
+        output = log_path.read_text(errors="replace")
+        stopped = "timestep too small" in output.lower() and "cause unrecorded" in output
+        if not stopped:
+            break
+        print(f"linearity: attempt {attempt} stopped with 'timestep too small, cause unrecorded'")
 
     # The Icarus bridge reports a step that ngspice took back after the logic had seen it as
     # "time reversal"; the logic then runs up to 0.1 ns ahead for that step and the run goes
@@ -156,6 +164,7 @@ def main():
     print_figure("carry_step_lsb", WORD_LSB * carry_x30 / 30)
     print_figure("trim_fault", fault)
     print_figure("cosim_time_reversals", reversals)
+    print_figure("ngspice_attempts", attempt)
     for k in range(1, 16):
         print_figure(f"trim_word_{k:02d}", words[k][0])
     for index, code in enumerate(searches):

@@ -1,6 +1,5 @@
 """Settling bench: full-scale steps from the falling CLK edge that passes them to within 0.5 LSB."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import make_decks  # noqa: E402
+from benches import stimulus  # noqa: E402
 from measure.figures import print_figure  # noqa: E402
 from measure.readers import read_wrdata  # noqa: E402
 from measure.settling import settling_time, worst  # noqa: E402
@@ -62,16 +62,10 @@ def step_times(time, out, clock, vddd):
     return times
 
 
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"post_settling: {name} is not set")
-    return value
-
 
 def main():
-    folder = Path(setting("SIGNOFF_DIR"))
-    vddd = float(setting("SIGNOFF_VDDD"))
+    folder = Path(stimulus.setting("SIGNOFF_DIR"))
+    vddd = float(stimulus.setting("SIGNOFF_VDDD"))
     record = read_wrdata(folder / "settling.txt", ["out", "clock"])
     times = step_times(record["time"], record["out"], record["clock"], vddd)
     print_figure("time_ns", worst(times) * 1e9)

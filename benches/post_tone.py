@@ -1,6 +1,5 @@
 """Tone bench: SFDR of the per-period output averages, and the supply power over the record."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import make_decks  # noqa: E402
+from benches import stimulus  # noqa: E402
 from measure.figures import print_figure  # noqa: E402
 from measure.readers import read_wrdata  # noqa: E402
 from measure.spectrum import period_average, sfdr_dbc  # noqa: E402
@@ -35,17 +35,11 @@ def supply_power_mw(time, current_a, current_d, vdd, vddd, start, length):
     return 1e3 * power
 
 
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"post_tone: {name} is not set")
-    return value
-
 
 def main():
-    folder = Path(setting("SIGNOFF_DIR"))
-    vdd = float(setting("SIGNOFF_VDD"))
-    vddd = float(setting("SIGNOFF_VDDD"))
+    folder = Path(stimulus.setting("SIGNOFF_DIR"))
+    vdd = float(stimulus.setting("SIGNOFF_VDD"))
+    vddd = float(stimulus.setting("SIGNOFF_VDDD"))
     record = read_wrdata(folder / "tone.txt", ["out", "current_a", "current_d"])
 
     start = make_decks.tone_record_start()

@@ -1,6 +1,7 @@
 """Stimulus and fixture text shared by the Nuncal benches."""
 
 import math
+import os
 
 DATA_BITS = 10
 EDGE = 50e-12           # data and control edges at the pins, on the clock edges
@@ -80,3 +81,11 @@ COUTN OUTN 0 2p
 * macro
 XDUT {MACRO_PINS} nuncal_macro
 """
+
+
+def setting(name):
+    """A value that sign-off passes to a bench script; a missing one stops the script."""
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{name} is not set")
+    return value

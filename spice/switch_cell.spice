@@ -3,14 +3,23 @@
 * drv scales the output stage that drives the switch gates
 .subckt switch_cell CS OUTP OUTN TRIM D T CKD CKDB VDDD VSS wsw=16u drv=1
 
-* transmission gate, open while CKD is low
+* data complement, settled long before the latch opens
+XIDN DB D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XIDP DB D VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
+
+* transmission gates, open while CKD is low
+* X and Y flip together when the latch opens, so the P and N switch gates move at the same
+* instant. With Y made from X by an inverter, GP lagged GN by a gate delay and the output
+* took a code-dependent error at every transition (second harmonic at -53 dBc).
 XTXN D CKDB X VSS sg13_lv_nmos w=0.3u l=0.13u
 XTXP D CKD X VDDD sg13_lv_pmos w=0.6u l=0.13u
+XTYN DB CKDB Y VSS sg13_lv_nmos w=0.3u l=0.13u
+XTYP DB CKD Y VDDD sg13_lv_pmos w=0.6u l=0.13u
 
-* latch: Y = not X, with a weak keeper back onto X
-* l=0.5u keeps the keeper weak enough for the gate to overwrite
-XIYN Y X VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XIYP Y X VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
+* keeper pair
+* l=0.5u keeps it weak enough for the gates to overwrite
+XKYN Y X VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XKYP Y X VDDD VDDD sg13_lv_pmos w=0.15u l=0.5u
 XKXN X Y VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XKXP X Y VDDD VDDD sg13_lv_pmos w=0.15u l=0.5u
 

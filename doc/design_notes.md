@@ -23,6 +23,24 @@ unit sizes (Vgs about 0.47 V) gave gds/Id of 0.12 /V on the LSB cell and 0.2 /V 
 segment. The units now run near Vov = 0.3 V (LSB cell w = 0.9 um, l = 18 um; segment
 w = 4 um, l = 5 um), which lowers gm/Id to about 5 for matching and narrows the gds/Id gap.
 
+## Dynamics
+
+**The tone misses 60 dBc because of its transitions.** The 256-sample tone at typical gives
+53.3 dBc with each sample averaged over its whole 4 ns hold (`signoff sim signoff/nuncal.toml tone
+--corner tt`), with the second harmonic highest. The same record sampled over the last 2 ns of
+each hold gives 67.1 dBc, which is the limit of a 10-bit -1 dBFS tone, so the static transfer is
+clean and the error is a transition error that grows with the size of the code step. The first
+cause found was in the driver latch: Y was made from X by an inverter, so the P switch gates
+moved a gate delay after the N gates. Both latch nodes now come through their own transmission
+gate. A 32-sample check of the tone went from 54.7 to 57.5 dBc with that change; the remaining
+second harmonic is still open.
+
+**Settling at the slow corner misses 3 ns.** A full-scale step is within 0.5 LSB about 2.5 ns
+after the falling CLK edge, but the clock-to-switch delay is 0.7 ns (the budget allowed 0.3 ns)
+and every later CLK edge kicks the output by about 0.5 LSB, so the output leaves the band again
+and the bench reads 6.5 ns. A full-scale step also kicks VBM by about 7 mV; raising its decoupling from 4 to 30 pF
+moved the figure only from 6.53 to 6.51 ns.
+
 ## Comparator
 
 **The SR latch sat metastable after the operating point.** With the StrongARM in reset both
@@ -100,3 +118,21 @@ is set by about 100 time points per clock cycle at roughly 60 ms each on 1,000 P
 
 **A small tstep capped the step.** `tran 10p` limits the step to 10 ps for the whole run;
 the decks use `tran 1n`.
+
+## Run times
+
+CPU time of one run of each bench, read from the process list while eight runs shared the
+eight cores (so each is somewhat longer than on an idle machine), before the driver latch was
+made symmetric (four more devices a cell, roughly 10% more):
+
+| Bench | Corner | CPU time of one run |
+|---|---|---|
+| linearity | tt | about 27 min (budget 15 min) |
+| tone | tt | about 24 min |
+| function | tt, slow, fast | 4 to 7 min |
+| startup | slow | about 13 min |
+| settling | slow | about 2 min |
+| units | tt | about 4 s a seed, 30 seeds |
+
+The wall time of the whole CI run is given in the closing note of each landing; it was not yet
+measured when this table was written.
