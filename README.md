@@ -43,14 +43,15 @@ layout do not exist yet.
 | function (error of a full-scale sine) | 1.0 LSB | 0.08 / 0.12 / 0.36 | tt / slow / fast | function | schematic |
 | function_tt (SFDR of the tone) | 60 dBc | 53.3, not met | tt | tone | schematic |
 | power | 8 mW | 3.39 | tt | tone | schematic |
-| settling | 3.0 ns | 6.5, not met | slow | settling | schematic (the array is not drawn) |
+| settling | 3.0 ns | 1.96 | slow | settling | schematic (the array is not drawn) |
 | msb_sigma | 0.7% | 0.20% | tt, 30 seeds | units | schematic |
 | lsb_sigma | 1.0% | 0.53% | tt, 30 seeds | units | schematic |
 | bias_ratio_sigma (our own) | 0.4% | 0.20% | tt, 30 seeds | units | schematic |
 | startup_settle (our own) | 10 us | 0.58 / 0.49 | tt / slow | startup | schematic |
 
 The fast-corner linearity figure is from seed 2 alone, because the seed 1 run stopped in the
-simulator. These runs were made with `signoff sim` before the driver latch was made symmetric;
+simulator. These runs were made with `signoff sim` before the driver latch was made symmetric,
+except settling, which was run after it;
 the sign-off run of this version measures every row again and writes them to
 build/signoff/nuncal/report.json. Rows of the model, the logic bench and the logic flow are not
 built yet.

@@ -35,11 +35,13 @@ moved a gate delay after the N gates. Both latch nodes now come through their ow
 gate. A 32-sample check of the tone went from 54.7 to 57.5 dBc with that change; the remaining
 second harmonic is still open.
 
-**Settling at the slow corner misses 3 ns.** A full-scale step is within 0.5 LSB about 2.5 ns
-after the falling CLK edge, but the clock-to-switch delay is 0.7 ns (the budget allowed 0.3 ns)
-and every later CLK edge kicks the output by about 0.5 LSB, so the output leaves the band again
-and the bench reads 6.5 ns. A full-scale step also kicks VBM by about 7 mV; raising its decoupling from 4 to 30 pF
-moved the figure only from 6.53 to 6.51 ns.
+**Settling at the slow corner missed 3 ns.** A full-scale step was within 0.5 LSB about 2.5 ns
+after the falling CLK edge, but every later CLK edge kicked the output by about 0.5 LSB, so the
+output left the band again and the bench read 6.5 ns. A full-scale step also kicked VBM by about
+7 mV; raising its decoupling from 4 to 30 pF moved the figure only from 6.53 to 6.51 ns. The
+symmetric driver latch removed the kicks, and the bench now reads 1.96 ns (`signoff sim
+signoff/nuncal.toml settling --corner slow`). The clock-to-switch delay is still about 0.7 ns
+against the 0.3 ns budgeted.
 
 ## Comparator
 
