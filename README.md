@@ -28,33 +28,26 @@ output in normal mode, which keeps the end-point INL within 1 LSB.
 
 ## Results
 
-Every figure below is from the schematic (the array is not drawn yet) and names the run that
-made it; the runs are `signoff sim signoff/nuncal.toml BENCH --corner C`, and the whole
-sign-off is `signoff run signoff/nuncal.toml`. Figures from the model and from an extracted
-layout do not exist yet.
-
-| Row | Limit | Figure | Corner | Run | From |
+| Row | Limit | Figure | Corner | Bench | From |
 |---|---|---|---|---|---|
-| inl (end-point, after trim) | 1.0 LSB | 0.27, 0.35 / 0.29, 0.30 / 0.43 | tt / slow / fast, seeds 1 and 2 | linearity | schematic |
-| dnl (carries included) | 0.75 LSB | 0.33, 0.37 / 0.18, 0.40 / 0.46 | tt / slow / fast | linearity | schematic |
-| inl, dnl before trim (printed) | | 0.41, 0.45 and 0.50, 0.51 | tt | linearity | schematic |
-| trim_cycles | 160 | 143 | tt, slow, fast | linearity | schematic, logic cosimulated |
-| trim_saturated | 0 words | 0 | tt, slow, fast | linearity | schematic, logic cosimulated |
-| function (error of a full-scale sine) | 1.0 LSB | 0.08 / 0.12 / 0.36 | tt / slow / fast | function | schematic |
-| function_tt (SFDR of the tone) | 60 dBc | 53.3, not met | tt | tone | schematic |
-| power | 8 mW | 3.39 | tt | tone | schematic |
+| inl (end-point, after trim) | 1.0 LSB | 0.38, 0.25 / 0.30, 0.32 / 0.32, 0.25 | tt / slow / fast, seeds 1 and 2 | linearity | schematic |
+| dnl (carries included) | 0.75 LSB | 0.26, 0.28 / 0.24, 0.39 / 0.25, 0.30 | tt / slow / fast, seeds 1 and 2 | linearity | schematic |
+| inl, dnl before trim (printed only) | | 0.46, 0.35 and 0.51, 0.50 | tt, seeds 1 and 2 | linearity | schematic |
+| trim_cycles | 160 | 143 | tt, slow, fast, both seeds | linearity | schematic, logic cosimulated |
+| trim_saturated | 0 words | 0 | tt, slow, fast, both seeds | linearity | schematic, logic cosimulated |
+| function (error of a full-scale sine) | 1.0 LSB | 0.07 / 0.12 / 0.36 | tt / slow / fast | function | schematic |
+| function_tt (SFDR of a -1 dBFS tone) | 60 dBc | 68.0 | tt | tone | schematic |
+| power | 8 mW | 3.40 | tt | tone | schematic |
 | settling | 3.0 ns | 1.96 | slow | settling | schematic (the array is not drawn) |
-| msb_sigma | 0.7% | 0.20% | tt, 30 seeds | units | schematic |
-| lsb_sigma | 1.0% | 0.53% | tt, 30 seeds | units | schematic |
+| msb_sigma | 0.7% | 0.21% | tt, 30 seeds | units | schematic |
+| lsb_sigma | 1.0% | 0.56% | tt, 30 seeds | units | schematic |
 | bias_ratio_sigma (our own) | 0.4% | 0.20% | tt, 30 seeds | units | schematic |
-| startup_settle (our own) | 10 us | 0.58 / 0.49 | tt / slow | startup | schematic |
 
-The fast-corner linearity figure is from seed 2 alone, because the seed 1 run stopped in the
-simulator. These runs were made with `signoff sim` before the driver latch was made symmetric,
-except settling, which was run after it;
-the sign-off run of this version measures every row again and writes them to
-build/signoff/nuncal/report.json. Rows of the model, the logic bench and the logic flow are not
-built yet.
+Every figure above comes from the sign-off run of this version (`make test`, which runs
+`signoff run signoff/nuncal.toml`; its figures are in build/signoff/nuncal/report.json), on
+the schematic. Nothing comes from the model or from an extracted layout yet: the model, the
+logic bench, the logic flow and the drawn array are not built. The startup row of our own
+(bias settled 10 us after IREF at the most) is judged in the same run.
 
 Rows that are not met or not built stand in `signoff/pending`, which CI prints.
 

@@ -25,15 +25,14 @@ w = 4 um, l = 5 um), which lowers gm/Id to about 5 for matching and narrows the 
 
 ## Dynamics
 
-**The tone misses 60 dBc because of its transitions.** The 256-sample tone at typical gives
+**The tone missed 60 dBc because of its transitions.** The 256-sample tone at typical gave
 53.3 dBc with each sample averaged over its whole 4 ns hold (`signoff sim signoff/nuncal.toml tone
 --corner tt`), with the second harmonic highest. The same record sampled over the last 2 ns of
-each hold gives 67.1 dBc, which is the limit of a 10-bit -1 dBFS tone, so the static transfer is
-clean and the error is a transition error that grows with the size of the code step. The first
-cause found was in the driver latch: Y was made from X by an inverter, so the P switch gates
-moved a gate delay after the N gates. Both latch nodes now come through their own transmission
-gate. A 32-sample check of the tone went from 54.7 to 57.5 dBc with that change; the remaining
-second harmonic is still open.
+each hold gave 67.1 dBc, which is the limit of a 10-bit -1 dBFS tone, so the static transfer was
+clean and the error was a transition error that grows with the size of the code step. The cause
+was in the driver latch: Y was made from X by an inverter, so the P switch gates moved a gate
+delay after the N gates. Both latch nodes now come through their own transmission gate, and the
+whole tone gives 68.0 dBc at 3.40 mW in the sign-off run of this version (tone bench at tt).
 
 **Settling at the slow corner missed 3 ns.** A full-scale step was within 0.5 LSB about 2.5 ns
 after the falling CLK edge, but every later CLK edge kicked the output by about 0.5 LSB, so the
@@ -123,18 +122,18 @@ the decks use `tran 1n`.
 
 ## Run times
 
-CPU time of one run of each bench, read from the process list while eight runs shared the
-eight cores (so each is somewhat longer than on an idle machine), before the driver latch was
-made symmetric (four more devices a cell, roughly 10% more):
+CPU time of one run of each bench in the sign-off run of this version, read from the process
+list while eight runs shared the eight cores (so each is somewhat longer than on an idle
+machine):
 
 | Bench | Corner | CPU time of one run |
 |---|---|---|
-| linearity | tt | about 27 min (budget 15 min) |
+| linearity | tt, slow, fast | 30 to 33 min (budget 15 min) |
 | tone | tt | about 24 min |
-| function | tt, slow, fast | 4 to 7 min |
-| startup | slow | about 13 min |
+| function | tt, slow, fast | 4 to 6 min |
+| startup | tt, slow, fast | 13 to 16 min |
 | settling | slow | about 2 min |
-| units | tt | about 4 s a seed, 30 seeds |
+| units | tt | a few seconds a seed, 30 seeds |
 
-The wall time of the whole CI run is given in the closing note of each landing; it was not yet
-measured when this table was written.
+The whole CI run (`bash .ci/run` in a clean clone on this 8-core machine) took about 50 minutes
+of wall time, most of it the six linearity runs and the tone running side by side.
