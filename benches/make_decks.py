@@ -137,8 +137,8 @@ def tone_deck():
 
 
 def settling_deck():
-    # The band is 0.2 mV on outputs near 1 V. At the configured reltol of 3e-3 the falling step
-    # read 2.6 ns at slow where 1e-4 reads 6.5 ns, so this short run takes the tighter one.
+    # The band is 0.2 mV on outputs near 1 V. At reltol 3e-3 the falling step once read 2.6 ns
+    # at slow where 1e-4 read 6.5 ns, so this short run takes the tighter tolerance.
     steps, last = settling_edges()
     return "\n".join([
         header("Nuncal settling: full-scale steps 0 to 1023 and back at 250 MS/s"),

@@ -1,6 +1,5 @@
 """Function bench: settled samples of the full-scale sine against the end-point line."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import make_decks  # noqa: E402
+from benches import stimulus  # noqa: E402
 from measure.figures import print_figure  # noqa: E402
 from measure.linearity import endpoint_error  # noqa: E402
 from measure.readers import read_wrdata  # noqa: E402
@@ -26,15 +26,9 @@ def settled_samples(time, out, start=make_decks.FUNCTION_START, count=len(CODES)
     return samples
 
 
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("post_function: SIGNOFF_DIR is not set")
-    return Path(folder)
-
 
 def main():
-    record = read_wrdata(run_folder() / "function.txt", ["out"])
+    record = read_wrdata(Path(stimulus.setting("SIGNOFF_DIR")) / "function.txt", ["out"])
     samples = settled_samples(record["time"], record["out"])
     print_figure("error_lsb", endpoint_error(CODES, samples))
 

@@ -1,6 +1,5 @@
 """Startup bench: how long the array bias lines take to settle after IREF arrives."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import make_decks  # noqa: E402
+from benches import stimulus  # noqa: E402
 from measure.figures import print_figure  # noqa: E402
 from measure.readers import read_wrdata  # noqa: E402
 from measure.settling import settling_time, worst  # noqa: E402
@@ -48,15 +48,9 @@ def bias_error_pct(time, bias):
     return 100 * abs(at_trim / bias[-1] - 1)
 
 
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("post_startup: SIGNOFF_DIR is not set")
-    return Path(folder)
-
 
 def main():
-    record = read_wrdata(run_folder() / "startup.txt", ["vbl", "vbm"])
+    record = read_wrdata(Path(stimulus.setting("SIGNOFF_DIR")) / "startup.txt", ["vbl", "vbm"])
     time = record["time"]
     print_figure("settle_us", worst([settle_us(time, record[line]) for line in ("vbl", "vbm")]))
     print_figure("bias_error_pct", bias_error_pct(time, record["vbl"]))
