@@ -1,4 +1,4 @@
-"""Settling bench: full-scale steps from the falling CLK edge that passes them to within 0.5 LSB."""
+"""Settling bench: full-scale steps to within 0.5 LSB, and the clock kick on the held codes."""
 
 import sys
 from pathlib import Path
@@ -12,7 +12,7 @@ from benches import make_decks  # noqa: E402
 from benches import stimulus  # noqa: E402
 from measure.figures import print_figure  # noqa: E402
 from measure.readers import read_wrdata  # noqa: E402
-from measure.settling import settling_time, worst  # noqa: E402
+from measure.settling import hold_excursion, settling_time, worst  # noqa: E402
 from measure.spectrum import period_average  # noqa: E402
 
 PERIOD = make_decks.PERIOD
@@ -37,8 +37,8 @@ def edge_near(edges, nominal):
     return near[0]
 
 
-def step_times(time, out, clock, vddd):
-    """Settling time of each step, from the falling edge that passes it, in seconds."""
+def steps(time, out, clock, vddd):
+    """Start, end and final level of each step, and the LSB that the two finals give."""
     time = np.asarray(time, dtype=float)
     out = np.asarray(out, dtype=float)
     edges = falling_edges(time, clock, vddd / 2)
@@ -53,7 +53,14 @@ def step_times(time, out, clock, vddd):
         raise ValueError(f"the output moves against the code: {finals[0]:g} V at code {codes[0]}, "
                          f"{finals[1]:g} V at code {codes[1]}")
     lsb = abs(finals[0] - finals[1]) / abs(codes[0] - codes[1])
+    return starts, ends, finals, lsb
 
+
+def step_times(time, out, clock, vddd):
+    """Settling time of each step, from the falling edge that passes it, in seconds."""
+    time = np.asarray(time, dtype=float)
+    out = np.asarray(out, dtype=float)
+    starts, ends, finals, lsb = steps(time, out, clock, vddd)
     times = []
     for start, end, final in zip(starts, ends, finals):
         first = max(np.searchsorted(time, start, side="right") - 1, 0)
@@ -62,6 +69,15 @@ def step_times(time, out, clock, vddd):
     return times
 
 
+def clock_kicks(time, out, clock, vddd):
+    """Largest excursion of each settled hold from its own mean, in LSB.
+
+    A hold counts as settled from one period after its step, so each window holds two
+    rising and two falling CLK edges with the code held.
+    """
+    starts, ends, _, lsb = steps(time, out, clock, vddd)
+    return [hold_excursion(time, out, start + PERIOD, end) / lsb for start, end in zip(starts, ends)]
+
 
 def main():
     folder = Path(stimulus.setting("SIGNOFF_DIR"))
@@ -69,6 +85,7 @@ def main():
     record = read_wrdata(folder / "settling.txt", ["out", "clock"])
     times = step_times(record["time"], record["out"], record["clock"], vddd)
     print_figure("time_ns", worst(times) * 1e9)
+    print_figure("clock_kick_lsb", worst(clock_kicks(record["time"], record["out"], record["clock"], vddd)))
 
 
 if __name__ == "__main__":

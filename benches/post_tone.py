@@ -1,4 +1,4 @@
-"""Tone bench: SFDR of the per-period output averages, and the supply power over the record."""
+"""Tone bench: SFDR and harmonics of the per-period output averages, and the supply power."""
 
 import sys
 from pathlib import Path
@@ -12,7 +12,7 @@ from benches import make_decks  # noqa: E402
 from benches import stimulus  # noqa: E402
 from measure.figures import print_figure  # noqa: E402
 from measure.readers import read_wrdata  # noqa: E402
-from measure.spectrum import period_average, sfdr_dbc  # noqa: E402
+from measure.spectrum import harmonic_dbc, period_average, sfdr_dbc  # noqa: E402
 
 PERIOD = make_decks.PERIOD
 
@@ -48,8 +48,15 @@ def main():
     power = supply_power_mw(record["time"], record["current_a"], record["current_d"], vdd, vddd,
                             start, count * PERIOD)
 
-    print_figure("sfdr_dbc", sfdr_dbc(samples, make_decks.TONE_CYCLES))
+    cycles = make_decks.TONE_CYCLES
+    print_figure("sfdr_dbc", sfdr_dbc(samples, cycles))
+    print_figure("hd2_dbc", harmonic_dbc(samples, cycles, 2))
+    print_figure("hd3_dbc", harmonic_dbc(samples, cycles, 3))
     print_figure("power_mw", power)
+
+    # The 256 codes quantise to a spur of their own, so the circuit cannot read better than
+    # the ideal record; this is that limit, printed beside the circuit's figure.
+    print_figure("sfdr_ideal_dbc", sfdr_dbc(make_decks.TONE_CODES, cycles))
 
 
 if __name__ == "__main__":

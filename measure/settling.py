@@ -58,3 +58,19 @@ def worst(times):
     if any(math.isnan(x) for x in values):
         raise ValueError("a settling time is NaN")
     return max(values)
+
+
+def hold_excursion(t, v, start, end):
+    """Largest distance of v from its own time average over [start, end]."""
+    t, v = _record(t, v)
+    for name, value in (("start", start), ("end", end)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not a finite number")
+    if not t[0] <= start < end <= t[-1]:
+        raise ValueError(f"record from {t[0]:g} to {t[-1]:g} does not span the hold {start:g} to {end:g}")
+
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(end, t, v)]))
+    mean = np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (end - start)
+    return float(np.max(np.abs(values - mean)))

@@ -67,3 +67,36 @@ def sfdr_dbc(samples, cycles):
     if not spur > 0:
         raise ValueError("no spur at all, so the record cannot be a sampled waveform")
     return float(10 * np.log10(fundamental / spur))
+
+
+def harmonic_dbc(samples, cycles, order):
+    """Level of harmonic `order` against the fundamental in dBc (negative below it).
+
+    The harmonic folds about Nyquist into the bin it aliases to; a harmonic that lands on
+    DC or on the fundamental itself cannot be read and is refused.
+    """
+    x = np.asarray(samples, dtype=float)
+    if x.ndim != 1 or not np.all(np.isfinite(x)):
+        raise ValueError("samples must be one list of finite numbers")
+    n = x.size
+    half = n // 2
+    if int(cycles) != cycles or not 1 <= cycles <= half - 1:
+        raise ValueError(f"cycles must be a whole number from 1 to {half - 1} for {n} samples")
+    if int(order) != order or order < 2:
+        raise ValueError("order must be a whole number from 2 up")
+    cycles, order = int(cycles), int(order)
+
+    spectrum = np.abs(np.fft.rfft(x)) ** 2
+    k = (order * cycles) % n
+    if k > half:
+        k = n - k
+    if k in (0, cycles):
+        raise ValueError(f"harmonic {order} of bin {cycles} folds onto bin {k} of {n} samples")
+    fundamental = spectrum[cycles]
+    if not fundamental > 0:
+        raise ValueError("no fundamental")
+    # the Nyquist bin has no mirror image, so it counts once where the others count twice
+    harmonic = spectrum[k] * (0.5 if (n % 2 == 0 and k == half) else 1.0)
+    if not harmonic > 0:
+        raise ValueError(f"harmonic {order} is exactly zero, so the record cannot be a sampled waveform")
+    return float(10 * np.log10(harmonic / fundamental))

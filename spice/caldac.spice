@@ -54,9 +54,24 @@ XQ_4 CQC VBL VSS VSS sg13_lv_nmos w=0.9u l=18u
 XSQ OUTN VDDD CQ VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * pedestal, 16 unit cells, always into TRIMN
-* It centres the one-sided trim search at word 64. One draw for all 16 is enough, because
-* mean removal takes its error out with the comparator offset.
-XPD CPD VBL VSS VSS sg13_lv_nmos w=0.9u l=18u m=16
+* It centres the one-sided trim search at word 64. Sixteen instances, so that each cell draws
+* its own mismatch; the carry term carries the pedestal's error into every carry step.
+XPD_1 CPD VBL VSS VSS sg13_lv_nmos w=0.9u l=18u
+XPD_2 CPD VBL VSS VSS sg13_lv_nmos w=0.9u l=18u
+XPD_3 CPD VBL VSS VSS sg13_lv_nmos w=0.9u l=18u
+XPD_4 CPD VBL VSS VSS sg13_lv_nmos w=0.9u l=18u
+XPD_5 CPD VBL VSS VSS sg13_lv_nmos w=0.9u l=18u
+XPD_6 CPD VBL VSS VSS sg13_lv_nmos w=0.9u l=18u
+XPD_7 CPD VBL VSS VSS sg13_lv_nmos w=0.9u l=18u
+XPD_8 CPD VBL VSS VSS sg13_lv_nmos w=0.9u l=18u
+XPD_9 CPD VBL VSS VSS sg13_lv_nmos w=0.9u l=18u
+XPD_10 CPD VBL VSS VSS sg13_lv_nmos w=0.9u l=18u
+XPD_11 CPD VBL VSS VSS sg13_lv_nmos w=0.9u l=18u
+XPD_12 CPD VBL VSS VSS sg13_lv_nmos w=0.9u l=18u
+XPD_13 CPD VBL VSS VSS sg13_lv_nmos w=0.9u l=18u
+XPD_14 CPD VBL VSS VSS sg13_lv_nmos w=0.9u l=18u
+XPD_15 CPD VBL VSS VSS sg13_lv_nmos w=0.9u l=18u
+XPD_16 CPD VBL VSS VSS sg13_lv_nmos w=0.9u l=18u
 * w=4u: 16 cells at the unit switches' current density
 XSPD TRIMN VDDD CPD VSS sg13_lv_nmos w=4u l=0.13u
 .ends caldac

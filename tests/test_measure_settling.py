@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.settling import settling_time, worst
+from measure.settling import hold_excursion, settling_time, worst
 
 TAU = 0.25e-9
 FULL_SCALE = 0.4
@@ -105,3 +105,50 @@ def test_worst_of_rise_and_fall():
 def test_worst_refuses(times):
     with pytest.raises(ValueError):
         worst(times)
+
+
+def pulse_record(level, pulses, stop=10e-9, step=1e-12):
+    """A flat level with triangular pulses (centre, height, half width)."""
+    t = np.arange(0.0, stop + step / 2, step)
+    v = np.full_like(t, level)
+    for centre, height, half in pulses:
+        v += height * np.clip(1 - np.abs(t - centre) / half, 0, None)
+    return t, v
+
+
+def test_excursion_of_one_kick_about_the_hold_mean():
+    # a 1 mV triangle 0.2 ns at its base adds 0.1 pV s, so the mean over 8 ns rises 12.5 uV
+    t, v = pulse_record(0.8, [(5e-9, 1e-3, 0.1e-9)])
+    assert hold_excursion(t, v, 1e-9, 9e-9) == pytest.approx(1e-3 - 12.5e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("up, down", [(1e-3, -0.4e-3), (0.4e-3, -1e-3)])
+def test_larger_kick_sets_the_excursion_in_both_directions(up, down):
+    t, v = pulse_record(0.8, [(3e-9, up, 0.1e-9), (6e-9, down, 0.1e-9)])
+    mean_shift = (up + down) * 0.1e-9 / 8e-9
+    expected = max(abs(up - mean_shift), abs(down - mean_shift))
+    assert hold_excursion(t, v, 1e-9, 9e-9) == pytest.approx(expected, rel=1e-4)
+
+
+def test_flat_hold_has_no_excursion():
+    t, v = pulse_record(0.8, [])
+    assert hold_excursion(t, v, 1e-9, 9e-9) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_kick_outside_the_window_is_left_out():
+    t, v = pulse_record(0.8, [(0.5e-9, 5e-3, 0.1e-9), (5e-9, 1e-3, 0.1e-9)])
+    assert hold_excursion(t, v, 1e-9, 9e-9) == pytest.approx(1e-3 - 12.5e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("start, end", [(-1e-9, 5e-9), (5e-9, 11e-9), (6e-9, 5e-9), (float("nan"), 5e-9)])
+def test_excursion_refuses_a_window_off_the_record(start, end):
+    t, v = pulse_record(0.8, [])
+    with pytest.raises(ValueError):
+        hold_excursion(t, v, start, end)
+
+
+def test_excursion_refuses_nan():
+    t, v = pulse_record(0.8, [])
+    v[100] = float("nan")
+    with pytest.raises(ValueError):
+        hold_excursion(t, v, 1e-9, 9e-9)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.spectrum import period_average, sfdr_dbc
+from measure.spectrum import harmonic_dbc, period_average, sfdr_dbc
 
 PERIOD = 4e-9
 SAMPLES = 256
@@ -157,3 +157,39 @@ def test_sfdr_refuses_nan():
 def test_sfdr_refuses_a_record_too_short():
     with pytest.raises(ValueError):
         sfdr_dbc([0.0, 1.0, 0.0], 1)
+
+
+@pytest.mark.parametrize("second, third", [(64.0, 72.0), (72.0, 64.0)])
+def test_harmonics_read_each_own_level_in_both_orders(second, third):
+    x = tone([(2, second, 0.3), (3, third, 1.1)])
+    assert harmonic_dbc(x, CYCLES, 2) == pytest.approx(-second, abs=0.05)
+    assert harmonic_dbc(x, CYCLES, 3) == pytest.approx(-third, abs=0.05)
+
+
+def test_harmonic_level_is_power_not_amplitude():
+    # a harmonic at a tenth of the amplitude is -20 dBc, not -10
+    x = tone([(2, 20.0, 0.0)])
+    assert harmonic_dbc(x, CYCLES, 2) == pytest.approx(-20.0, abs=0.01)
+
+
+def test_folded_harmonic_is_found():
+    # the 6th harmonic of bin 25 in 256 samples folds to bin 106
+    x = tone([(6, 66.0, 0.2)])
+    assert harmonic_dbc(x, CYCLES, 6) == pytest.approx(-66.0, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [1, 0, 2.5])
+def test_harmonic_refuses_a_bad_order(order):
+    with pytest.raises(ValueError):
+        harmonic_dbc(tone(), CYCLES, order)
+
+
+def test_harmonic_refuses_nan_and_a_harmonic_on_dc():
+    x = tone()
+    x[5] = float("nan")
+    with pytest.raises(ValueError):
+        harmonic_dbc(x, CYCLES, 2)
+    # bin 64 of 256 samples: its 4th harmonic folds onto DC
+    n = np.arange(SAMPLES)
+    with pytest.raises(ValueError):
+        harmonic_dbc(np.sin(2 * np.pi * 64 * n / SAMPLES), 64, 4)

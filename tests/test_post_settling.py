@@ -73,8 +73,9 @@ def test_the_slower_step_is_the_figure(taus, tmp_path, monkeypatch, capsys):
     time, out, clk = record(*taus)
     np.savetxt(tmp_path / "settling.txt", np.column_stack([time, out, time, clk]))
     printed = run_main(monkeypatch, capsys, tmp_path)
-    assert printed.startswith("time_ns = ")
-    assert float(printed.split("=")[1]) == pytest.approx(1e9 * expected(0.3e-9), rel=0.005)
+    figures = dict(line.split(" = ") for line in printed.splitlines())
+    assert float(figures["time_ns"]) == pytest.approx(1e9 * expected(0.3e-9), rel=0.005)
+    assert float(figures["clock_kick_lsb"]) < 0.01
 
 
 def test_inverted_output_is_refused():
@@ -114,3 +115,34 @@ def test_garbled_file_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "settling.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
     with pytest.raises(ValueError):
         run_main(monkeypatch, capsys, tmp_path)
+
+
+def kicked(first, second):
+    """The clean record with a triangular kick at every CLK edge of each settled hold."""
+    time, out, clk = record(0.25e-9, 0.25e-9)
+    steps, last = make_decks.settling_edges()
+    ends = steps[1:] + [last]
+    for start, end, height in zip(steps, ends, (first, second)):
+        edge = start + PERIOD + PERIOD / 2
+        while edge < end - 0.1e-9:
+            out = out + height * LSB * np.clip(1 - np.abs(time - edge) / 50e-12, 0, None)
+            edge += PERIOD / 2
+    return time, out, clk
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
+def test_clock_kick_of_the_worse_hold_in_both_orders(first, second):
+    time, out, clk = kicked(first, second)
+    kicks = post_settling.clock_kicks(time, out, clk, VDDD)
+    # kicks at 6, 8 and 10 ns into the hold, 0.05 ns of area each, lift the mean of the 8 ns
+    # window by 0.01875 of their height
+    assert kicks[0] == pytest.approx(first * 0.98125, rel=0.002)
+    assert kicks[1] == pytest.approx(second * 0.98125, rel=0.002)
+    assert max(kicks) == pytest.approx(0.3 * 0.98125, rel=0.002)
+
+
+def test_kicks_do_not_move_the_settling_time():
+    time, out, clk = kicked(0.3, 0.3)
+    up, down = post_settling.step_times(time, out, clk, VDDD)
+    assert up == pytest.approx(expected(0.25e-9), rel=0.005)
+    assert down == pytest.approx(expected(0.25e-9), rel=0.005)

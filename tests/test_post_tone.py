@@ -94,7 +94,7 @@ def run_main(monkeypatch, capsys, folder):
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
-def test_main_prints_both_figures(tmp_path, monkeypatch, capsys):
+def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     time, out = staircase(0.0)
     current_a = np.full_like(time, -2.2e-3)
     current_d = np.full_like(time, -0.8e-3)
@@ -102,6 +102,10 @@ def test_main_prints_both_figures(tmp_path, monkeypatch, capsys):
     printed = run_main(monkeypatch, capsys, tmp_path)
     assert float(printed["sfdr_dbc"]) == pytest.approx(sfdr_dbc(make_decks.TONE_CODES, 25), abs=1e-3)
     assert float(printed["power_mw"]) == pytest.approx(3.6, rel=1e-6)
+    # the ideal record reads as the circuit does when the output steps cleanly
+    assert float(printed["sfdr_ideal_dbc"]) == pytest.approx(67.18, abs=0.01)
+    assert float(printed["sfdr_ideal_dbc"]) == pytest.approx(float(printed["sfdr_dbc"]), abs=1e-3)
+    assert float(printed["hd2_dbc"]) < -67.1 and float(printed["hd3_dbc"]) < -67.1
 
 
 def test_missing_file_fails(tmp_path, monkeypatch, capsys):
