@@ -34,6 +34,9 @@ SETTLING_START = RESET_END + 2 * PERIOD
 SETTLING_HOLD = 3
 SETTLING_CODES = (0, 1023, 0)
 SETTLING_WINDOW = 1e-9
+# The output's tail must be resolved to 0.5 LSB of a 1023 LSB step. With the 1 ns maximum
+# step the tail was taken in 0.3 ns strides and read 1.96 ns where a 20 ps step reads 2.70 ns.
+SETTLING_MAX_STEP = 20e-12
 
 # startup
 SUPPLY_RAMP = 2e-6
@@ -145,7 +148,7 @@ def settling_deck():
         stimulus.fixture(),
         pins(settling_schedule()),
         control("v(outp) v(outn) v(clk)", last + TAIL, "settling.txt v(outn)-v(outp) v(clk)",
-                options="option reltol=1e-4\n"),
+                SETTLING_MAX_STEP, options="option reltol=1e-4\n"),
     ])
 
 

@@ -17,8 +17,13 @@ XN1N2 CKN TM VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * CKN = CLK and not TM; the two trunk drivers below feed all 28 cells
 * sized for about 400 fF of gates and wire on each trunk, 20 ps skew budget
-XB1N CKDB CKN VSS VSS sg13_lv_nmos w=4u l=0.13u
-XB1P CKDB CKN VDDD VDDD sg13_lv_pmos w=8u l=0.13u
+* CKDB passes an always-on transmission gate sized as XB3, so both trunks switch together.
+* Without it CKDB led CKD by 130 ps at the slow corner, the latch gates injected their
+* charge in two halves of opposite sign, and a held code took 0.45 LSB kicks at every edge.
+XTGN CKNM VDDD CKN VSS sg13_lv_nmos w=1u l=0.13u
+XTGP CKNM VSS CKN VDDD sg13_lv_pmos w=2u l=0.13u
+XB1N CKDB CKNM VSS VSS sg13_lv_nmos w=4u l=0.13u
+XB1P CKDB CKNM VDDD VDDD sg13_lv_pmos w=8u l=0.13u
 XB2N CKD CKDB_PRE VSS VSS sg13_lv_nmos w=4u l=0.13u
 XB2P CKD CKDB_PRE VDDD VDDD sg13_lv_pmos w=8u l=0.13u
 XB3N CKDB_PRE CKN VSS VSS sg13_lv_nmos w=1u l=0.13u
