@@ -4,16 +4,18 @@
 .subckt clock_buffer CLK TM CKD CKDB STROBE VDDD VSS
 
 * input stage
-XI0N CLKB CLK VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XI0P CLKB CLK VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u
+* w=1.2u and the 1.8u NOR pull-downs below took 0.15 ns out of the falling-edge path at the
+* slow corner, where settling is judged
+XI0N CLKB CLK VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XI0P CLKB CLK VDDD VDDD sg13_lv_pmos w=2.4u l=0.13u
 XI1N TMB TM VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XI1P TMB TM VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
 
 * CKDB = NOR(CLK, TM) inverted twice; NOR first
 XN1P1 NA TM VDDD VDDD sg13_lv_pmos w=2.4u l=0.13u
 XN1P2 CKN CLKB NA VDDD sg13_lv_pmos w=2.4u l=0.13u
-XN1N1 CKN CLKB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XN1N2 CKN TM VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XN1N1 CKN CLKB VSS VSS sg13_lv_nmos w=1.8u l=0.13u
+XN1N2 CKN TM VSS VSS sg13_lv_nmos w=1.8u l=0.13u
 
 * CKN = CLK and not TM; the two trunk drivers below feed all 28 cells
 * sized for about 400 fF of gates and wire on each trunk, 20 ps skew budget
