@@ -13,8 +13,8 @@
 // ports one after the other, so the netlist still lists 56 outputs from msb_d[14] to scan_out.
 //
 // Trace values are exact integers: offset_x2 is c_1 - c1x (twice the offset o), sum and
-// mean_x15 are both the code sum S (m = S/15), and carry_x30 is 30 d = 2 S - 1920 - 15 offset_x2,
-// all in calibration words.
+// mean_x15 are both the code sum S (m = S/15), and carry_x30 is 30 d = 2 S - 1905 - 15 offset_x2,
+// all in calibration words. d holds the half word that the floor of each search leaves out.
 // The benches leave CLK_TO_Q_PS at 0 and delay the clock bridge instead. A delay scheduled
 // inside Icarus puts a breakpoint where ngspice may then reject the time step, and the Icarus
 // bridge cannot go back in time ("time reversal in Icarus Shim VPI").

@@ -64,15 +64,18 @@ module trim_engine (
   assign result = keep ? trial : trial & ~(7'd1 << bit_index);
   assign search_end = phase == SEARCH && bit_index == 0;
 
-  // Words. The mean cancels in every step, (c_k - m) + d = c_k - 64 - o, so we add
-  // 2(c_k - 64) - (c_1 - c1x) to a sum kept exactly in half words and round half away from
-  // zero on the way out. code_sum (15 m) and carry_x30 (30 d) therefore feed only the trim
-  // trace, and synthesis removes them.
+  // Words. A search keeps a trial while the unit side is still short, so each code is the
+  // floor of its balance point and half a word low on average. The chopped pair cancels that
+  // in o, so we put the half word back in every unit's term, d = m + 1/2 - 64 - o. The mean
+  // cancels in every step, (c_k - m) + d = c_k + 1/2 - 64 - o, so we add
+  // 2(c_k - 64) + 1 - (c_1 - c1x) to a sum kept exactly in half words and round half away
+  // from zero on the way out. code_sum (15 m) and carry_x30 (30 d) therefore feed only the
+  // trim trace, and synthesis removes them.
   assign word_step = phase == WORDS;
   assign word_index = count[3:0];
   assign word_code = $signed({7'd0, table_words[7*(word_index - 1) +: 7]});
   assign word_offset = $signed({{6{offset_x2[7]}}, offset_x2});
-  assign word_sum = $signed({accumulator[12], accumulator}) + 14'sd2 * word_code - 14'sd128 - word_offset;
+  assign word_sum = $signed({accumulator[12], accumulator}) + 14'sd2 * word_code - 14'sd127 - word_offset;
   assign word_rounded = (word_sum >>> 1) + $signed({13'd0, word_sum[0] & ~word_sum[13]});
   assign word_raw = 14'sd64 + word_rounded;
 
@@ -158,7 +161,7 @@ module trim_engine (
         count_next = count + 5'd1;
         case (count)
           5'd0: offset_next = $signed({1'b0, code_unit1}) - $signed({1'b0, code_chopped});
-          5'd1: carry_next = 13'sd2 * $signed({2'b0, code_sum}) - 13'sd1920 - 13'sd15 * $signed(word_offset[12:0]);
+          5'd1: carry_next = 13'sd2 * $signed({2'b0, code_sum}) - 13'sd1905 - 13'sd15 * $signed(word_offset[12:0]);
           default: begin
             accumulator_next = 13'sd0;
             phase_next = WORDS;

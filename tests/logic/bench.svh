@@ -217,7 +217,8 @@
       sum += expected_code[i];
     expected_mean = sum / 15.0;
     offset = (expected_code[1] - expected_code[0]) / 2.0;
-    expected_carry = expected_mean - 64.0 - offset;
+    // Each code is the floor of its balance point, so the mean balance point is half a word up
+    expected_carry = expected_mean + 0.5 - 64.0 - offset;
 
     expected_fault = 1'b0;
     for (int i = 0; i <= 16; i++)

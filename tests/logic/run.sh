@@ -36,7 +36,7 @@ for bench in "$here"/test_*.sv; do
   fi
   vvp -n "$work/$name.vvp" > "$work/$name.log" 2>&1
   status=$?
-  grep -E "^(FAIL|unknown_outputs|normal mode)" "$work/$name.log"
+  grep -E "^(FAIL|unknown_outputs|normal mode|mean carry step)" "$work/$name.log"
   result=$(grep -E "^RESULT $name failures=" "$work/$name.log" | tail -n 1)
   if [ $status -ne 0 ]; then
     fail "$name" "vvp exit $status"

@@ -5,9 +5,10 @@ module test_drift;
   `include "bench.svh"
 
   // Unit 1 moves once its straight search is over, so that its code moves by shift words
-  task automatic drift_case(input string name, input real unit1, input int shift, input bit fault);
+  task automatic drift_case(input string name, input real unit1, input int shift, input bit fault,
+                            input real others = 64.0);
     reset_dut();
-    set_units(64.0, 0.5);
+    set_units(others, 0.5);
     standin.unit_current[1] = unit1;
     standin.offset_words = 3.1;
     reference_codes();
@@ -32,9 +33,10 @@ module test_drift;
     drift_case("up 1", 64.2, 1, 1'b0);
     drift_case("down 2", 64.2, -2, 1'b0);
 
-    // Unit 1 near the top of the range, where a 7-bit compare would wrap
-    drift_case("top", 49.2, -1, 1'b0);
-    drift_case("top still", 49.2, 0, 1'b0);
+    // Unit 1 near the top of the range, where a 7-bit compare would wrap. The other units sit
+    // a little high so that the words, which start near 124, stay below the clamp.
+    drift_case("top", 49.2, -1, 1'b0, 64.25);
+    drift_case("top still", 49.2, 0, 1'b0, 64.25);
     finish("test_drift");
   end
 
