@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import stimulus  # noqa: E402
 from measure.figures import print_figure  # noqa: E402
-from measure.linearity import endpoint_inl_dnl  # noqa: E402
+from measure.linearity import endpoint_inl_dnl, mean_carry_dnl  # noqa: E402
 from measure.readers import read_wrdata  # noqa: E402
 from measure.spectrum import period_average  # noqa: E402
 
@@ -157,6 +157,7 @@ def main():
 
     print_figure("inl_lsb", trimmed.inl_lsb)
     print_figure("dnl_lsb", trimmed.dnl_lsb)
+    print_figure("mean_carry_dnl_lsb", mean_carry_dnl(trimmed.dnl))
     print_figure("inl_untrimmed_lsb", untrimmed.inl_lsb)
     print_figure("dnl_untrimmed_lsb", untrimmed.dnl_lsb)
     print_figure("trim_cycles", cycles)

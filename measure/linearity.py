@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 FULL_CODE = 1023
+CARRY_CODES = tuple(64 * k - 1 for k in range(1, 16))   # lower code of each MSB carry
 
 
 @dataclass(frozen=True)
@@ -74,6 +75,17 @@ def endpoint_inl_dnl(codes, values):
         inl_lsb=float(np.max(np.abs(inl))),
         dnl_lsb=float(np.max(np.abs(dnl))),
     )
+
+
+def mean_carry_dnl(dnl):
+    """Mean DNL in LSB over the 15 carries; dnl is keyed by the lower code of each step."""
+    missing = [code for code in CARRY_CODES if code not in dnl]
+    if missing:
+        raise ValueError(f"no DNL at the carries from codes {missing}")
+    steps = np.array([dnl[code] for code in CARRY_CODES], dtype=float)
+    if not np.all(np.isfinite(steps)):
+        raise ValueError("carry DNL holds NaN or inf")
+    return float(steps.mean())
 
 
 def endpoint_error(codes, values):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.linearity import endpoint_error, endpoint_inl_dnl
+from measure.linearity import endpoint_error, endpoint_inl_dnl, mean_carry_dnl
 
 
 def sweep_codes():
@@ -184,3 +184,62 @@ def test_endpoint_error_averages_repeated_end_codes():
 def test_endpoint_error_refuses(codes, values):
     with pytest.raises(ValueError):
         endpoint_error(codes, values)
+
+
+def carry_sweep(steps):
+    """Sweep with the given DNL step in LSB added at each carry, before end-point scaling."""
+    codes = sweep_codes()
+    values = [0.1 + 0.0004 * (c + sum(steps[:c // 64])) for c in codes]
+    return codes, values
+
+
+@pytest.mark.parametrize("step", [0.2, -0.2])
+def test_mean_carry_dnl_of_an_equal_step(step):
+    codes, values = carry_sweep([step] * 15)
+    result = endpoint_inl_dnl(codes, values)
+
+    # the end-point line takes 15 steps into its LSB
+    expected = 1008 * step / (1023 + 15 * step)
+    assert abs(expected) > 0.19
+    assert mean_carry_dnl(result.dnl) == pytest.approx(expected, abs=1e-9)
+
+
+def test_mean_carry_dnl_averages_and_skips_the_middle_segment():
+    steps = [0.0] * 15
+    steps[2] = 0.6
+    steps[11] = -0.15
+    codes, values = carry_sweep(steps)
+    values[codes.index(480)] += 0.0004 * 0.5
+    result = endpoint_inl_dnl(codes, values)
+
+    lsb = 0.0004 * (1023 + 0.45) / 1023
+    expected = (0.0004 * (15 + 0.45) / lsb - 15) / 15
+    assert abs(result.dnl[479]) > 0.4
+    assert mean_carry_dnl(result.dnl) == pytest.approx(expected, abs=1e-9)
+    assert mean_carry_dnl(result.dnl) == pytest.approx(0.03, abs=1e-3)
+
+
+@pytest.mark.parametrize("drop", [63, 511, 959])
+def test_mean_carry_dnl_refuses_a_missing_carry(drop):
+    codes, values = carry_sweep([0.1] * 15)
+    result = endpoint_inl_dnl(codes, values)
+    dnl = dict(result.dnl)
+    del dnl[drop]
+    with pytest.raises(ValueError):
+        mean_carry_dnl(dnl)
+
+
+def test_mean_carry_dnl_refuses_a_missing_code_in_the_sweep():
+    codes, values = carry_sweep([0.1] * 15)
+    at = codes.index(640)
+    del codes[at], values[at]
+    with pytest.raises(ValueError):
+        mean_carry_dnl(endpoint_inl_dnl(codes, values).dnl)
+
+
+def test_mean_carry_dnl_refuses_nan():
+    codes, values = carry_sweep([0.1] * 15)
+    dnl = dict(endpoint_inl_dnl(codes, values).dnl)
+    dnl[191] = float("nan")
+    with pytest.raises(ValueError):
+        mean_carry_dnl(dnl)
