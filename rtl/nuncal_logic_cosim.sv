@@ -72,6 +72,65 @@ module nuncal_logic_cosim #(
 
   assign {out_high, out_low} = out_delayed;
 
+  // Table preset for a reload run: +table_words+FILE names a file of 15 decimal words, word 1
+  // first, which are written into the table as RST_N rises. A file that can't be read loads
+  // nothing and prints an error line, and the bench compares the table line with its words.
+  string      words_file;
+  logic [6:0] preset [1:15];
+  bit         preset_valid = 1'b0;
+
+  task automatic read_preset();
+    integer file, found, value;
+    file = $fopen(words_file, "r");
+    if (file == 0) begin
+      $display("nuncal_table: error cannot open %0s", words_file);
+      return;
+    end
+    for (int k = 1; k <= 15; k++) begin
+      found = $fscanf(file, "%d", value);
+      if (found != 1 || value < 1 || value > 127) begin
+        $display("nuncal_table: error word %0d of %0s is missing or outside 1 to 127", k, words_file);
+        $fclose(file);
+        return;
+      end
+      preset[k] = 7'(value);
+    end
+    found = $fscanf(file, "%d", value);
+    $fclose(file);
+    if (found == 1) begin
+      $display("nuncal_table: error %0s holds more than 15 words", words_file);
+      return;
+    end
+    preset_valid = 1'b1;
+    $display("nuncal_table: preset from %0s", words_file);
+  endtask
+
+  initial
+    if ($value$plusargs("table_words+%s", words_file))
+      read_preset();
+
+  always @(posedge rst_n)
+    if (preset_valid)
+      for (int k = 1; k <= 15; k++)
+        core.table_memory.word[k] = preset[k];
+
+  // Table line at the first DATA change after reset, which is where a sweep starts
+  bit table_reported = 1'b0;
+
+  always @(negedge rst_n)
+    table_reported = 1'b0;
+
+  always @(posedge clk)
+    if (rst_n && !table_reported && data !== core.data_q) begin
+      table_reported = 1'b1;
+      $display("nuncal_table: sweep time_ps=%0d words %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+               $time, core.table_memory.word[1], core.table_memory.word[2], core.table_memory.word[3],
+               core.table_memory.word[4], core.table_memory.word[5], core.table_memory.word[6],
+               core.table_memory.word[7], core.table_memory.word[8], core.table_memory.word[9],
+               core.table_memory.word[10], core.table_memory.word[11], core.table_memory.word[12],
+               core.table_memory.word[13], core.table_memory.word[14], core.table_memory.word[15]);
+    end
+
   // Trim trace, sampled at each rising edge before the registers move
   integer cycles = 0;
 

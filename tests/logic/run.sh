@@ -12,6 +12,17 @@ failed=0
 pass() { passed=$((passed + 1)); echo "PASS $1"; }
 fail() { failed=$((failed + 1)); echo "FAIL $1: $2"; }
 
+# expect COUNT PATTERN LOG: exactly COUNT lines of LOG match
+trace_errors=0
+expect() {
+  local count
+  count=$(grep -cE "$2" "$3")
+  if [ "$count" -ne "$1" ]; then
+    echo "trace: $count lines of $(basename "$3") match '$2', expected $1"
+    trace_errors=$((trace_errors + 1))
+  fi
+}
+
 # The synthesisable RTL, without the cosimulation wrapper
 rtl=()
 for file in "$root"/rtl/*.sv; do
@@ -25,7 +36,7 @@ done
 for bench in "$here"/test_*.sv; do
   name=$(basename "$bench" .sv)
   sources=("$bench" "$here/comparator_standin.sv")
-  [ "$name" = test_cosim_wrapper ] && sources+=("$root/rtl/nuncal_logic_cosim.sv")
+  case "$name" in test_cosim_*) sources+=("$root/rtl/nuncal_logic_cosim.sv") ;; esac
   sources+=("${rtl[@]}")
 
   # The testbench comes first so that its timescale covers the RTL
@@ -34,7 +45,9 @@ for bench in "$here"/test_*.sv; do
     grep -v "sorry: constant selects" "$work/$name.compile.log"
     continue
   fi
-  vvp -n "$work/$name.vvp" > "$work/$name.log" 2>&1
+  plusargs=()
+  [ "$name" = test_cosim_preset ] && plusargs=("+table_words+$root/tests/cases/logic/table_words.txt")
+  vvp -n "$work/$name.vvp" "${plusargs[@]}" > "$work/$name.log" 2>&1
   status=$?
   grep -E "^(FAIL|unknown_outputs|normal mode|mean carry step)" "$work/$name.log"
   result=$(grep -E "^RESULT $name failures=" "$work/$name.log" | tail -n 1)
@@ -51,25 +64,41 @@ for bench in "$here"/test_*.sv; do
   # The trace of the one trim through the wrapper
   if [ "$name" = test_cosim_wrapper ]; then
     trace_errors=0
-    expect() {
-      local count
-      count=$(grep -cE "$2" "$work/$name.log")
-      if [ "$count" -ne "$1" ]; then
-        echo "trace: $count lines match '$2', expected $1"
-        trace_errors=$((trace_errors + 1))
-      fi
-    }
-    expect 1 '^nuncal_trim: start time_ps=[0-9]+$'
-    expect 1 '^nuncal_trim: search unit=1 chop=1 code=[0-9]+$'
-    expect 16 '^nuncal_trim: search unit=([1-9]|1[0-5]) chop=0 code=[0-9]+$'
-    expect 2 '^nuncal_trim: search unit=1 chop=0 code=[0-9]+$'
-    expect 1 '^nuncal_trim: offset_x2=-?[0-9]+ sum=[0-9]+ mean_x15=[0-9]+ carry_x30=-?[0-9]+$'
-    expect 15 '^nuncal_trim: word k=([1-9]|1[0-5]) value=[0-9]+ clamped=[01]$'
-    expect 1 '^nuncal_trim: done time_ps=[0-9]+ cycles=140 fault=0$'
+    log="$work/$name.log"
+    expect 1 '^nuncal_trim: start time_ps=[0-9]+$' "$log"
+    expect 1 '^nuncal_trim: search unit=1 chop=1 code=[0-9]+$' "$log"
+    expect 16 '^nuncal_trim: search unit=([1-9]|1[0-5]) chop=0 code=[0-9]+$' "$log"
+    expect 2 '^nuncal_trim: search unit=1 chop=0 code=[0-9]+$' "$log"
+    expect 1 '^nuncal_trim: offset_x2=-?[0-9]+ sum=[0-9]+ mean_x15=[0-9]+ carry_x30=-?[0-9]+$' "$log"
+    expect 15 '^nuncal_trim: word k=([1-9]|1[0-5]) value=[0-9]+ clamped=[01]$' "$log"
+    expect 1 '^nuncal_trim: done time_ps=[0-9]+ cycles=140 fault=0$' "$log"
+    expect 1 '^nuncal_table: sweep time_ps=[0-9]+ words( 64){15}$' "$log"
     if [ $trace_errors -eq 0 ]; then
       pass "$name trace"
     else
       fail "$name trace" "$trace_errors trace errors"
+    fi
+  fi
+
+  # The preset's table lines, then files that must be refused and leave the reset table
+  if [ "$name" = test_cosim_preset ]; then
+    trace_errors=0
+    log="$work/$name.log"
+    expect 1 '^nuncal_table: preset from .*/table_words.txt$' "$log"
+    expect 0 '^nuncal_table: error' "$log"
+    expect 2 '^nuncal_table: sweep time_ps=[0-9]+ words 70 58 64 127 1 99 64 63 65 12 80 64 100 33 64$' "$log"
+    for bad in short zero missing; do
+      log="$work/$name.$bad.log"
+      vvp -n "$work/$name.vvp" "+table_words+$root/tests/cases/logic/table_words_$bad.txt" +expect_reset > "$log" 2>&1
+      expect 1 '^nuncal_table: error' "$log"
+      expect 0 '^nuncal_table: preset' "$log"
+      expect 2 '^nuncal_table: sweep time_ps=[0-9]+ words( 64){15}$' "$log"
+      expect 1 "^RESULT $name failures=0$" "$log"
+    done
+    if [ $trace_errors -eq 0 ]; then
+      pass "$name table lines"
+    else
+      fail "$name table lines" "$trace_errors trace errors"
     fi
   fi
 done
