@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= function
 RTL := $(filter-out rtl/nuncal_logic_cosim.sv,$(wildcard rtl/*.sv))
 
-.PHONY: all rtl test unit-tests logic-tests signoff main sim decks clean
+.PHONY: all rtl test unit-tests logic-tests signoff main sim reload-seed decks clean
 
 all: rtl
 
@@ -39,6 +39,13 @@ main: rtl
 # one bench at one corner while designing
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the reload bench on mismatch draws SEED * 10000 + 1 and + 2. signoff takes no single sample
+# (--samples is 0 or at least 2) and keeps the rows' nominal run beside them, so this is three
+# runs of about 40 CPU minutes, two at a time.
+SEED ?= 0
+reload-seed: rtl
+	$(SIGNOFF) sim $(CONFIG) reload --corner tt --samples 2 --seed $(SEED) -j 2 --out build/signoff/reload_seed
 
 clean:
 	rm -rf build

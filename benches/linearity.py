@@ -36,6 +36,27 @@ def schedule(start, codes):
     return changes, windows
 
 
+def cosim_deck(title, sources, control, settings="", plusargs=()):
+    """A deck of the macro with its logic cosimulated; settings follow the corner's header."""
+    return f"""* {title}
+.include {os.environ['SIGNOFF_HEADER']}
+{settings}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/nuncal_core.spice
+{stimulus.macro(plusargs)}
+{stimulus.fixture()}
+* pins
+{sources}
+
+.control
+set num_threads=1
+set xtrtol=7
+{control}
+.endc
+.end
+"""
+
+
 def build_deck(workdir, tstep=1e-9):
     first_start = RESET_END + PERIOD
     first, first_windows = schedule(first_start, UNTRIMMED_CODES)
@@ -44,31 +65,51 @@ def build_deck(workdir, tstep=1e-9):
     second, second_windows = schedule(second_start, CODES)
     stop = second_start + (len(CODES) + 3) * PERIOD
 
-    macro = (ROOT / "spice/nuncal_macro.spice").read_text().replace("$ROOT", str(ROOT))
-    deck = f"""* Nuncal linearity at {os.environ.get('SIGNOFF_CORNER', '?')}, sample {os.environ.get('SIGNOFF_SEED', '?')}
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-.include {ROOT}/spice/nuncal_core.spice
-{macro}
-{stimulus.fixture()}
-* pins
-{stimulus.clock_source(PERIOD, CLOCK_DELAY)}
-{stimulus.control_source('RST_N', [(RESET_END, 1)])}
-{stimulus.control_source('TRIM', [(trim_at, 1)])}
-{stimulus.control_source('SCAN_EN', [])}
-{stimulus.control_source('SCAN_IN', [])}
-{stimulus.data_sources(first + [(trim_at, 512)] + second)}
-
-.control
-set num_threads=1
-set xtrtol=7
-save v(outp) v(outn) v(trim) v(trim_done) v(trim_fault)
+    title = f"Nuncal linearity at {os.environ.get('SIGNOFF_CORNER', '?')}, sample {os.environ.get('SIGNOFF_SEED', '?')}"
+    sources = "\n".join([
+        stimulus.clock_source(PERIOD, CLOCK_DELAY),
+        stimulus.control_source("RST_N", [(RESET_END, 1)]),
+        stimulus.control_source("TRIM", [(trim_at, 1)]),
+        stimulus.control_source("SCAN_EN", []),
+        stimulus.control_source("SCAN_IN", []),
+        stimulus.data_sources(first + [(trim_at, 512)] + second),
+    ])
+    control = f"""save v(outp) v(outn) v(trim) v(trim_done) v(trim_fault)
 tran {tstep:.3e} {stop:.6e}
-wrdata {workdir}/linearity.txt v(outn)-v(outp) v(trim) v(trim_done) v(trim_fault)
-.endc
-.end
-"""
+wrdata {workdir}/linearity.txt v(outn)-v(outp) v(trim) v(trim_done) v(trim_fault)"""
+    deck = cosim_deck(title, sources, control)
     return deck, first_windows, second_windows, trim_at, second_start
+
+
+def simulate(workdir, name, build):
+    """Runs the deck that build(tstep) gives in workdir; returns the log, attempts and reversals."""
+    # ngspice sometimes stops with "timestep too small, cause unrecorded" just as the logic's
+    # outputs change, a fault of the logic bridge rather than of the circuit. A run that stops
+    # is tried again with a slightly shorter step, which takes another numerical path; three
+    # attempts at most, and the count is printed.
+    for attempt, tstep in enumerate((1e-9, 0.95e-9, 0.9e-9), start=1):
+        deck_path = workdir / f"{name}.sp"
+        deck_path.write_text(build(tstep))
+        log_path = workdir / f"{name}_{attempt}.log"
+        with log_path.open("w") as log:
+            status = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir,
+                                    stdout=log, stderr=subprocess.STDOUT).returncode
+        output = log_path.read_text(errors="replace")
+        stopped = "timestep too small" in output.lower() and "cause unrecorded" in output
+        if not stopped:
+            break
+        print(f"{name}: attempt {attempt} stopped with 'timestep too small, cause unrecorded'")
+
+    # The Icarus bridge reports a step that ngspice took back after the logic had seen it as
+    # "time reversal"; the logic then runs up to 0.1 ns ahead for that step and the run goes
+    # on. We count those and fail on anything else.
+    reversals = len(re.findall(r"^Error: time reversal", output, re.M))
+    errors = [line for line in output.splitlines()
+              if line.startswith("Error") and "time reversal" not in line]
+    if status != 0 or errors or "aborted" in output or "Simulation interrupted" in output:
+        print(output[-3000:])
+        raise SystemExit(f"{name}: ngspice failed")
+    return output, attempt, reversals
 
 
 def crossing(time, values, level, after=0.0):
@@ -109,33 +150,8 @@ def parse_trace(text):
 
 def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    # ngspice sometimes stops with "timestep too small, cause unrecorded" just as the logic's
-    # outputs change, a fault of the logic bridge rather than of the circuit. A run that stops
-    # is tried again with a slightly shorter step, which takes another numerical path; three
-    # attempts at most, and the count is printed.
-    for attempt, tstep in enumerate((1e-9, 0.95e-9, 0.9e-9), start=1):
-        deck, first_windows, second_windows, trim_at, second_start = build_deck(workdir, tstep)
-        deck_path = workdir / "linearity.sp"
-        deck_path.write_text(deck)
-        log_path = workdir / f"linearity_{attempt}.log"
-        with log_path.open("w") as log:
-            status = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir,
-                                    stdout=log, stderr=subprocess.STDOUT).returncode
-        output = log_path.read_text(errors="replace")
-        stopped = "timestep too small" in output.lower() and "cause unrecorded" in output
-        if not stopped:
-            break
-        print(f"linearity: attempt {attempt} stopped with 'timestep too small, cause unrecorded'")
-
-    # The Icarus bridge reports a step that ngspice took back after the logic had seen it as
-    # "time reversal"; the logic then runs up to 0.1 ns ahead for that step and the run goes
-    # on. We count those and fail on anything else.
-    reversals = len(re.findall(r"^Error: time reversal", output, re.M))
-    errors = [line for line in output.splitlines()
-              if line.startswith("Error") and "time reversal" not in line]
-    if status != 0 or errors or "aborted" in output or "Simulation interrupted" in output:
-        print(output[-3000:])
-        raise SystemExit("linearity: ngspice failed")
+    _, first_windows, second_windows, trim_at, second_start = build_deck(workdir)
+    output, attempt, reversals = simulate(workdir, "linearity", lambda tstep: build_deck(workdir, tstep)[0])
 
     names = ["out", "trim", "trim_done", "trim_fault"]
     record = read_wrdata(workdir / "linearity.txt", names)

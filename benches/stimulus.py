@@ -2,6 +2,9 @@
 
 import math
 import os
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
 
 DATA_BITS = 10
 EDGE = 50e-12           # data and control edges at the pins, on the clock edges
@@ -81,6 +84,22 @@ COUTN OUTN 0 2p
 * macro
 XDUT {MACRO_PINS} nuncal_macro
 """
+
+
+def macro(plusargs=()):
+    """The macro subcircuit with the logic in Icarus; plusargs go to the logic's vvp."""
+    text = (ROOT / "spice/nuncal_macro.spice").read_text().replace("$ROOT", str(ROOT))
+    if plusargs:
+        vvp = f'sim_args=["{ROOT}/build/rtl/nuncal_logic_cosim.vvp"'
+        if text.count(vvp) != 1:
+            raise SystemExit("the macro's d_cosim model has no single sim_args entry to extend")
+        text = text.replace(vvp, vvp + "".join(f' "{arg}"' for arg in plusargs))
+    return text
+
+
+def conditions(vdd, temp):
+    """Supply and temperature of a run; placed after the header, they replace the corner's."""
+    return f".temp {temp:g}\n.param vdd={vdd:g}\n.param vddd={vdd:g}"
 
 
 def setting(name):
