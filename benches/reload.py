@@ -116,7 +116,7 @@ def main():
     words_path.write_text("".join(f"{word}\n" for word in trimmed))
     print("reload trim: words " + " ".join(map(str, trimmed)))
 
-    print_figure("trim_cycles", logic_cycles)
+    print_figure("trim_logic_cycles", logic_cycles)
     print_figure("trim_fault", fault)
     print_figure("saturated_words", saturated)
     print_figure("carry_step_lsb", WORD_LSB * carry_x30 / 30)
