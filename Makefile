@@ -40,5 +40,13 @@ main: rtl
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# the array layout from its klayout.db script
+.PHONY: layout
+layout: build/layout/array.gds
+
+build/layout/array.gds: layout/array.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/array.py > build/layout/array.log
+
 clean:
 	rm -rf build
