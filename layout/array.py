@@ -94,8 +94,8 @@ class Grid:
         source, drain = nmos(x, y + 1.0, self.w, l)
         self.gate_head(x, y, l)
         box(METAL[1], source, y + 0.45, source + 0.16, y + 1.0)
-        box(METAL[1], drain - 0.05, y + 1.0, drain + 0.21, y + self.drain_top)
-        return drain + 0.08
+        box(METAL[1], drain, y + 1.0, drain + 0.21, y + self.drain_top)
+        return drain + 0.105
 
     def dummy(self, x, y):
         source, drain = nmos(x, y + 1.0, self.w, self.l)
@@ -108,8 +108,9 @@ class Grid:
 def draw_grid(grid, x0, columns, rows, channel_after, trunks, cells, bias, top_y):
     """Draws one common-centroid grid with its dummy ring, straps, stubs and trunks.
 
-    cells maps (column, row) of the active area to a drain net; trunks lists the channel's nets.
-    Returns the channel trunk x of each net and the grid's outline.
+    cells maps (column, row) of the active area to a drain net; trunks lists the channel's nets
+    from left to right, with None for an empty track.
+    Returns the trunk x of each net, the grid's outline and its column origins.
     """
     gap = 1.22
     channel = 0.6 + 0.5 * len(trunks) + 0.38
@@ -121,11 +122,16 @@ def draw_grid(grid, x0, columns, rows, channel_after, trunks, cells, bias, top_y
         x += grid.length + (channel if column == channel_after + 1 else gap)
     x1 = x
     channel_x = xs[channel_after + 1] + grid.length
-    trunk_x = {net: channel_x + 0.74 + 0.5 * i for i, net in enumerate(trunks)}
+    trunk_x = {net: channel_x + 0.74 + 0.5 * i for i, net in enumerate(trunks) if net}
     strap_x = (xs[0] + grid.length + gap / 2, xs[-2] + grid.length + gap / 2)
     vss_x = [x0 + gap / 2, x1 - gap / 2] + [
         xs[c] + grid.length + gap / 2 for c in range(1, columns) if c != channel_after + 1]
     height = grid.pitch_y * (rows + 2)
+
+    # Left-half stubs take the even tracks and right-half stubs the odd ones, so stubs on
+    # neighbouring tracks run over different halves and barely overlap
+    half = channel_after + 1
+    track_of = [2 * c for c in range(half)] + [2 * c + 1 for c in range(columns - half)]
 
     for row in range(rows + 2):
         y = row * grid.pitch_y
@@ -137,9 +143,8 @@ def draw_grid(grid, x0, columns, rows, channel_after, trunks, cells, bias, top_y
                 continue
             net = cells[(column - 1, row - 1)]
             drain = grid.unit(xs[column], y)
-            track = y + grid.tracks[column - 1]
+            track = y + grid.tracks[track_of[column - 1]]
             via(1, drain, track)
-            box(METAL[1], drain - 0.13, track - 0.145, drain + 0.13, track + 0.145)
             # Every stub reaches from its trunk to the outermost drain of its half, so each unit
             # carries the same length of Metal2 wherever its segments sit
             end = trunk_x[net]
@@ -167,7 +172,7 @@ def draw_grid(grid, x0, columns, rows, channel_after, trunks, cells, bias, top_y
 
     # trunks from the lowest stub row to their ends
     for net, x in trunk_x.items():
-        wire(net, 3, x - 0.14, bottom + grid.tracks[0] - 0.2, x + 0.14, top_y[net] if net in top_y else top_y["edge"])
+        wire(net, 3, x - 0.14, bottom + grid.tracks[0] - 0.2, x + 0.14, top_y.get(net, top_y["edge"]))
     return trunk_x, (x0, x1, height), xs
 
 
@@ -226,8 +231,12 @@ for net, offset in zip(pattern, sorted(lsb_quads, key=lambda q: (q[0] ** 2 + q[1
     for cell in lsb_quads[offset]:
         lsb_cells[cell] = net
 
-msb_trunks = [f"CM{unit}" for unit in range(1, 16)] + ["YM"]
-lsb_trunks = ["CDUM"] + [f"CL{bit}" for bit in range(6)] + ["YL"]
+# Three empty tracks part each replica trunk from the unit trunks. A replica node is quiet, so
+# coupling into it would load the common-source nodes of its neighbours more than the others.
+units = [f"CM{unit}" for unit in range(1, 16)]
+bits = [f"CL{bit}" for bit in range(6)]
+msb_trunks = units + [None] * 3 + ["YM"]
+lsb_trunks = ["CDUM"] + [None] * 3 + bits + [None] * 3 + ["YL"]
 
 lsb_height = LSB.pitch_y * 26
 edge = lsb_height + 8.2
@@ -324,6 +333,6 @@ bbox = top.dbbox()
 print(f"array: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um^2")
 for net in sorted(wire_length):
     print(f"{net}: {wire_length[net]:.1f} um of metal")
-for net in msb_trunks[:-1] + lsb_trunks[1:-1] + ["TRIMN"]:
+for net in units + bits + ["TRIMN"]:
     x = msb_trunk_x.get(net, lsb_trunk_x.get(net, trimn_x))
     print(f"port {net}: x = {x:.2f} um on the top edge")
