@@ -1,13 +1,14 @@
-# Nuncal: build the logic for cosimulation, run the tests and the sign-off
+# Nuncal: build the logic for cosimulation and the array layout, run the tests and the sign-off
 SIGNOFF ?= signoff
 CONFIG := signoff/nuncal.toml
+CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 BENCH ?= function
 RTL := $(filter-out rtl/nuncal_logic_cosim.sv,$(wildcard rtl/*.sv))
 
-.PHONY: all rtl test unit-tests logic-tests signoff main sim reload-seed decks clean
+.PHONY: all rtl layout test unit-tests logic-tests signoff main sim reload-seed decks clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/nuncal_logic_cosim.vvp
 
@@ -15,9 +16,17 @@ build/rtl/nuncal_logic_cosim.vvp: rtl/nuncal_logic_cosim.sv $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/nuncal_logic_cosim.sv $(RTL)
 
-# regenerates the plain decks from their generator
+# the array layout from its klayout.db script
+layout: build/layout/array.gds
+
+build/layout/array.gds: layout/array.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/array.py > build/layout/array.log
+
+# regenerates the plain decks from their generators
 decks:
 	python3 benches/make_decks.py
+	python3 benches/make_units.py
 
 unit-tests:
 	python3 -m pytest -q tests
@@ -26,25 +35,29 @@ logic-tests:
 	bash tests/logic/run.sh
 
 # the project's own tests, then the whole sign-off
-test: rtl unit-tests logic-tests signoff
+test: all unit-tests logic-tests signoff
 
-signoff: rtl
+# every configuration in signoff/, each whole; the array's own is short and goes first
+signoff: all
+	$(SIGNOFF) run signoff/array.toml
 	$(SIGNOFF) run $(CONFIG)
+	@test "$(sort $(CONFIGS))" = "signoff/array.toml signoff/nuncal.limits.toml signoff/nuncal.toml" || \
+	  { echo "signoff/ holds a configuration that this target does not run: $(CONFIGS)"; exit 1; }
 
 # the whole converter at typical: a trim, then the tone
-main: rtl
+main: all
 	$(SIGNOFF) sim $(CONFIG) linearity --corner tt
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt
 
 # one bench at one corner while designing
-sim: rtl
+sim: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the reload bench on mismatch draws SEED * 10000 + 1 and + 2. signoff takes no single sample
 # (--samples is 0 or at least 2) and keeps the rows' nominal run beside them, so this is three
 # runs of about 40 CPU minutes, two at a time.
 SEED ?= 0
-reload-seed: rtl
+reload-seed: all
 	$(SIGNOFF) sim $(CONFIG) reload --corner tt --samples 2 --seed $(SEED) -j 2 --out build/signoff/reload_seed
 
 clean:
