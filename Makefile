@@ -37,12 +37,11 @@ logic-tests:
 # the project's own tests, then the whole sign-off
 test: all unit-tests logic-tests signoff
 
-# every configuration in signoff/, each whole; the array's own is short and goes first
+# every configuration in signoff/, each whole; both run even when the first fails
 signoff: all
-	$(SIGNOFF) run signoff/array.toml
-	$(SIGNOFF) run $(CONFIG)
-	@test "$(sort $(CONFIGS))" = "signoff/array.toml signoff/nuncal.limits.toml signoff/nuncal.toml" || \
-	  { echo "signoff/ holds a configuration that this target does not run: $(CONFIGS)"; exit 1; }
+	status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # the whole converter at typical: a trim, then the tone
 main: all
