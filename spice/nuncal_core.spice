@@ -55,14 +55,47 @@ XCMP TRIMP TRIMN CMP_OUT CMP_EN CMP_CHOP STROBE VBT VDDA VDDD VSS comparator
 
 * estimated wire loads
 * Outputs run about 400 um across the array and switch row, trim nodes about 300 um,
-* the driver clock trunks about 350 um each, at roughly 0.2 fF/um with neighbours
+* the driver clock trunks about 350 um each, at roughly 0.2 fF/um with neighbours.
+* VBM and VBL are wired inside the drawn array, whose extraction carries them.
 CWOP OUTP VSS 80f
 CWON OUTN VSS 80f
 CWTP TRIMP VSS 60f
 CWTN TRIMN VSS 60f
-CWBM VBM VSS 100f
-CWBL VBL VSS 100f
 CWCK CKD VSS 70f
 CWCB CKDB VSS 70f
 CWST STROBE VSS 20f
+
+* array and calibration DAC to the switch row
+* The switch row runs along the array's top edge, one cell per 6.9 um: MSB units 1 to 15 from
+* the left, then LSB bits 0 to 5, then calibration DAC bits 0 to 6. Each route rises 10 um
+* from its port on the edge (CM at x = 28.3 um and up, CL at 129.1 um and up, the calibration
+* DAC at the right edge, 194 um) and runs across to its cell, at 0.2 fF/um.
+CWCM1 CM1 VSS 7.0f
+CWCM2 CM2 VSS 5.7f
+CWCM3 CM3 VSS 4.4f
+CWCM4 CM4 VSS 3.1f
+CWCM5 CM5 VSS 2.1f
+CWCM6 CM6 VSS 3.4f
+CWCM7 CM7 VSS 4.7f
+CWCM8 CM8 VSS 6.0f
+CWCM9 CM9 VSS 7.3f
+CWCM10 CM10 VSS 8.5f
+CWCM11 CM11 VSS 9.8f
+CWCM12 CM12 VSS 11.1f
+CWCM13 CM13 VSS 12.4f
+CWCM14 CM14 VSS 13.7f
+CWCM15 CM15 VSS 14.9f
+CWCL0 CL0 VSS 6.4f
+CWCL1 CL1 VSS 5.2f
+CWCL2 CL2 VSS 3.9f
+CWCL3 CL3 VSS 2.6f
+CWCL4 CL4 VSS 2.7f
+CWCL5 CL5 VSS 4.0f
+CWCB0 CB0 VSS 11.1f
+CWCB1 CB1 VSS 9.8f
+CWCB2 CB2 VSS 8.4f
+CWCB3 CB3 VSS 7.0f
+CWCB4 CB4 VSS 5.6f
+CWCB5 CB5 VSS 4.2f
+CWCB6 CB6 VSS 2.9f
 .ends nuncal_core
