@@ -1,7 +1,9 @@
 # Design notes
 
-Each design failure met while building Nuncal, with its cause and fix. Figures are from the
-schematic unless a note says otherwise.
+Each design failure met while building Nuncal, with its cause and fix. Figures up to the
+drawn array are from the schematic; from the section on the drawn array on, every bench
+simulates the extracted array (capacitance only) with the other blocks as schematics, unless
+a note says otherwise.
 
 ## Bias and array
 
@@ -16,7 +18,26 @@ switch leaves saturation, so the replica tracks only part of the way there. The 
 without mismatch gives a bias ratio of 1.0010 at tt, 0.9984 at slow and 1.0056 at fast
 (`signoff sim signoff/nuncal.toml units --corner C --samples 0`). A table trimmed at tt and
 reloaded at fast would therefore see a carry step about 0.29 LSB larger, and at slow 0.17 LSB
-smaller; a reload run that shows this on the whole converter is not built yet.
+smaller. The reload run below shows it on the whole converter.
+
+**Probes by instance name did not survive extraction.** The units bench summed device
+currents such as `@n.xarray.xms1_1...`, and the extracted array renames every device, so the
+bench stopped with "no such device" once the layout was in. Each switch cell now drives its
+own output source and the bench reads the source currents. The LSB cell ratio comes from the
+two single cells that have ports of their own, bit 0 and the dummy, each over the mean cell of
+the 63 bit cells and the dummy; the seeds take them in turn. Without mismatch bit 0 reads
+0.997 of the mean cell at tt, because its 0.25 um switch puts its drain a little lower than
+the wider switches do (`signoff sim signoff/nuncal.toml units --corner tt --samples 0`).
+
+**The pedestal drew one mismatch for sixteen cells.** `XPD ... m=16` shares one draw, and the
+carry term carries the pedestal's error into every carry step, so the simulated step error was
+four times the real one. The pedestal is now sixteen instances.
+
+**A slip in the bias block could not be planted in the array any more.** The first planted
+circuit fault patched spice/array.spice, which no bench reads once the layout is in. The
+circuit fault now sits in the bias block, which stays a schematic: one of the six PMOS copies
+that feed the VBM replica is written w=5.6u. The bias ratio falls to 0.854 at slow against the
+row bias_ratio (0.9925 to 1.0075 at every corner without mismatch), which catches it.
 
 **Devices in moderate inversion matched poorly and had low output resistance.** The first
 unit sizes (Vgs about 0.47 V) gave gds/Id of 0.12 /V on the LSB cell and 0.2 /V on the
@@ -34,13 +55,38 @@ was in the driver latch: Y was made from X by an inverter, so the P switch gates
 delay after the N gates. Both latch nodes now come through their own transmission gate, and the
 whole tone gives 68.0 dBc at 3.40 mW in the sign-off run of this version (tone bench at tt).
 
-**Settling at the slow corner missed 3 ns.** A full-scale step was within 0.5 LSB about 2.5 ns
+**Settling at the slow corner missed 3 ns (first cut).** A full-scale step was within 0.5 LSB about 2.5 ns
 after the falling CLK edge, but every later CLK edge kicked the output by about 0.5 LSB, so the
 output left the band again and the bench read 6.5 ns. A full-scale step also kicked VBM by about
 7 mV; raising its decoupling from 4 to 30 pF moved the figure only from 6.53 to 6.51 ns. The
-symmetric driver latch removed the kicks, and the bench now reads 1.96 ns (`signoff sim
-signoff/nuncal.toml settling --corner slow`). The clock-to-switch delay is still about 0.7 ns
-against the 0.3 ns budgeted.
+symmetric driver latch brought the bench to 1.96 ns (`signoff sim signoff/nuncal.toml
+settling --corner slow`), but the kicks were not gone, and that figure was itself an artefact
+of the time step (next two notes).
+
+**Every CLK edge still kicked a held code by 0.45 LSB.** With the code held, the kick is a
+pair of opposite pulses on the side that carries the current, each about 0.4 LSB at the slow
+corner. The latch transmission gates inject their channel charge into X and Y (20 to 40 mV
+there) when CKD and CKDB move, the NOR output stages couple that onto the on switch's gate
+(about 1 mV), and the common-source node follows and pushes its charge through the on switch
+into the output. The two latch clocks should cancel each other's charge, but CKD came one
+inverter after CKDB and crossed 130 ps later, so the two halves arrived apart. CKDB now passes
+an always-on transmission gate sized as that inverter, and the two trunks cross within 20 ps.
+The kick fell to 0.19 LSB; a stronger input inverter and NOR pull-downs in the clock buffer
+took the falling-edge path 0.15 ns shorter and the kick to 0.13 LSB (all on the schematic at
+slow with a 20 ps step, diagnostic copies of the settling deck with the internal nodes saved).
+Doubling the next stage as well gained only 0.04 ns and raised the kick to 0.17 LSB, so we
+stopped there. With the drawn array the sign-off bench reads clock_kick_lsb = 0.174 and
+time_ns = 2.43 at slow (`signoff sim signoff/nuncal.toml settling --corner slow`, extracted
+array).
+
+**A 1 ns maximum step misread the settling tail.** The settling deck left the step at 1 ns,
+and ngspice took the exponential tail in 0.2 to 0.3 ns strides. The first cut read 1.96 ns;
+with the step capped at 20 ps the same circuit reads 2.70 ns in both directions, and at 10 ps
+the fixed circuit reads within 0.04 ns of its 20 ps figure. The settling deck now caps the
+step at 20 ps, which costs about 2.5 CPU minutes a run. The function and tone decks still run
+with the 1 ns step, because a 20 ps cap would cost the tone several times its 24 minutes; their
+figures come from held levels and whole-period averages, but the transition area inside each
+tone sample is taken with the same coarse step and has not been checked with a finer one.
 
 ## Comparator
 
