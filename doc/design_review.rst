@@ -3,9 +3,11 @@ Design review
 
 The plan was read against the specification before any circuit was drawn, by readers who had
 no part in it, and the faults they could show were fixed in the plan. A second reading of the
-plan added three more cases. This table keeps each case with its fix and the test or run that
-covers it. Runs are named as ``signoff sim signoff/nuncal.toml BENCH --corner C``; the
-figures they give are on the schematic.
+plan added three more cases (R2). The first cut was then read as netlists and waveforms (FC),
+and the plan for the later parts once more (R3). This table keeps each case with its fix and
+the test or run that covers it. Runs are named as ``signoff sim signoff/nuncal.toml BENCH
+--corner C``; figures of the FC and R3 rows are on the extracted array with the other blocks
+as schematics, those above them on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -72,9 +74,9 @@ figures they give are on the schematic.
        different length, the bias ratio moves and the stored table no longer fits.
      - The replicas carry an always-on switch inside their diode loop, so their drains follow
        the units' sources over supply (at 1.32 V the switch leaves saturation and tracks only
-       part of the way). The reload run itself is not built yet.
-     - units bench at the corners without mismatch (``bias_ratio``); the reload run is an
-       open item
+       part of the way).
+     - row ``bias_ratio`` (ours, 0.9925 to 1.0075 without mismatch at every corner); reload
+       bench rows ``reload_inl`` and ``reload_dnl`` (ours, under the specification's limits)
    * - R2-2
      - medium
      - At the slow corner a plain diode replica runs at Vds = Vgs while the units run near
@@ -91,3 +93,86 @@ figures they give are on the schematic.
        the linearity bench will fail if any search code differs from the transistor
        search by more than one.
      - not built yet; the rule stands with the model in the open items
+   * - FC-1
+     - medium
+     - Each search code is the floor of its balance point, half a word low on average. The
+       chopped offset cancels that, but the words kept k half-words, a step of about -0.12
+       LSB at every carry after trim.
+     - The word sum adds one half-word for each unit, so d = m + 1/2 - 64 - o.
+     - logic test ``test_carry_centre`` (mean carry step over 200 random trims -0.002 LSB,
+       limit 0.03; -0.129 LSB on the old sum); linearity figure ``mean_carry_dnl_lsb`` in
+       every run
+   * - FC-2
+     - low
+     - The pedestal was one instance with m=16, one mismatch draw for sixteen cells, which
+       the carry term put into every carry step four times too large.
+     - Sixteen instances.
+     - spice/caldac.spice; linearity runs
+   * - FC-3
+     - high
+     - Every CLK edge kicked a held full-scale code by about 0.45 LSB at slow, against the
+       0.5 LSB settling band; with the drawn array the settling bench read 10.5 ns.
+     - CKD crossed 130 ps after CKDB, so the latch gates' charge arrived in two halves of
+       opposite sign. CKDB now passes a delay-matched transmission gate, and the clock input
+       stage is stronger.
+     - settling figure ``clock_kick_lsb``, row ``clock_kick`` (ours, at most 0.25 LSB) at
+       every corner: 0.163, 0.174 and 0.160 LSB at tt, slow and fast, extracted array
+   * - FC-4
+     - medium
+     - CM1 to CM15, CL0 to CL5 and CB0 to CB6 ran from the array to the switch row with no
+       wire load.
+     - Loads of 2 to 15 fF each in nuncal_core from the drawn array's port positions on its
+       top edge and a switch row of 6.9 um cells along that edge, at 0.2 fF/um.
+     - settling and tone on the extracted array
+   * - FC-5
+     - low
+     - The 256-sample tone record quantises to its own spur at -67.2 dBc, so the tone reads
+       the stimulus as much as the circuit.
+     - The tone bench prints ``sfdr_ideal_dbc``, the ideal record's figure, beside
+       ``sfdr_dbc``, with ``hd2_dbc`` and ``hd3_dbc``.
+     - tone bench; tests of ``harmonic_dbc`` and of the tone post script
+   * - FC-6
+     - medium
+     - A linearity run took 27 to 33 CPU minutes on the schematic, and the extracted array,
+       the reload run, the model and the flow all add to CI's time.
+     - Linearity at most 35 CPU minutes a run with the drawn array, the reload run with its
+       own ``minutes``, whole CI at most 75 minutes with the drawn array.
+     - the CPU table in the design notes
+   * - R3-1
+     - high
+     - The units bench summed device probes by instance name, which the extracted array
+       renames, so all 30 seeds would be void.
+     - Each switch cell drives its own output source and the bench reads source currents; the
+       LSB cell ratio comes from bit 0 and the dummy, the two single cells with ports of
+       their own.
+     - rows ``msb_sigma``, ``lsb_sigma`` and ``bias_ratio_sigma`` on the extracted array;
+       tests of ``measure.units``
+   * - R3-2
+     - high
+     - The planted segment slip patched spice/array.spice, which no bench reads once the
+       array is drawn.
+     - The slip is drawn in the layout (one segment of unit 9 at l = 4 um) and caught by LVS
+       in signoff/array.toml. The schematic circuit fault moved to the bias block: one VBM
+       copy at w=5.6u.
+     - faults in signoff/array.toml (LVS) and signoff/nuncal.toml (row ``bias_ratio``, 0.854
+       at slow)
+   * - R3-3
+     - high
+     - The model's own-trim check took its comparator offset from a separate block run,
+       another random draw.
+     - The offset comes from the same run's chopped search, o = (c_1 - c1x)/2.
+     - not built yet; it stands with the model in the open items
+   * - R3-4
+     - medium
+     - model_tone compared its SFDR with another bench's, and both records sit on the same
+       quantisation spur.
+     - Goals bound the difference of the two benches' HD2 and HD3; the tone bench already
+       prints both.
+     - not built yet; it stands with the model in the open items
+   * - R3-5
+     - medium
+     - A simulated clock cycle costs about 6.5 CPU seconds whatever its period, and the
+       reload run was missing from the budget.
+     - The reload's later runs take the table through the cosimulation wrapper, and the
+       reload bench has its own ``minutes``.
+     - reload bench; the CPU table in the design notes
