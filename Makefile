@@ -36,6 +36,15 @@ main: rtl
 	$(SIGNOFF) sim $(CONFIG) linearity --corner tt
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt
 
+# crossed corners, outside CI: every bench of the crossed configuration at each of its corners,
+# the three locked corners included for reference
+CROSSED := benches/crossed/crossed.toml
+CROSSED_BENCHES := units function settling comparator_offset comparator_noise comparator_headroom caldac_bits
+
+.PHONY: crossed
+crossed: rtl
+	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --samples 0 -j 2
+
 # one bench at one corner while designing
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

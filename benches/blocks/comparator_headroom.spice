@@ -1,16 +1,9 @@
-* Trim comparator headroom at ss, 1.08 V, -40 C with worst-case rppd
+* Trim comparator headroom at the largest trim current
 
-.lib cornerMOSlv.lib mos_ss
-.lib cornerRES.lib res_wcs
-.lib cornerCAP.lib cap_wcs
-.include ../../spice/comparator.spice
-
-.param vsupply=1.08
-.temp -40
 .options method=gear reltol=1e-4
 
-VDDA vdda 0 {vsupply}
-VDDD vddd 0 {vsupply}
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
 VSS vss 0 0
 IBT vdda vbt 10u
 XMBT vbt vbt vss vss sg13_lv_nmos w=2u l=1u
@@ -18,7 +11,7 @@ XMBT vbt vbt vss vss sg13_lv_nmos w=2u l=1u
 * Largest trim current (96 I_u) into both nodes, latch in reset
 ITRIMP trimp vss 187.5u
 ITRIMN trimn vss 187.5u
-VEN cmp_en vss {vsupply}
+VEN cmp_en vss {vddd}
 VCHOP cmp_chop vss 0
 VSTROBE strobe vss 0
 

@@ -1,16 +1,9 @@
-* Trim comparator noise estimate from .noise, typical corner
+* Trim comparator noise estimate from .noise
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../../spice/comparator.spice
-
-.param vsupply=1.2
-.temp 27
 .options method=gear reltol=1e-4
 
-VDDA vdda 0 {vsupply}
-VDDD vddd 0 {vsupply}
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
 VSS vss 0 0
 IBT vdda vbt 10u
 XMBT vbt vbt vss vss sg13_lv_nmos w=2u l=1u
@@ -22,9 +15,9 @@ ITRIMP trimp vss DC 156u AC 1
 ITRIMN trimn vss DC 156u
 CTRIMP trimp vss 1p
 CTRIMN trimn vss 1p
-VEN cmp_en vss {vsupply}
+VEN cmp_en vss {vddd}
 VCHOP cmp_chop vss 0
-VSTROBE strobe_source vss PULSE(0 {vsupply} 5n 100p 100p 20n 50n)
+VSTROBE strobe_source vss PULSE(0 {vddd} 5n 100p 100p 20n 50n)
 RSTROBE strobe_source strobe 500
 
 XC trimp trimn cmp_out cmp_en cmp_chop strobe vbt vdda vddd vss comparator
@@ -38,7 +31,7 @@ VGATEA gate_a vss DC 0.8 AC 1
 VGATEB gate_b vss 0.8
 VDRAINA drain_bias drain_a 0
 VDRAINB drain_bias drain_b 0
-VDRAIN drain_bias vss {vsupply - 0.2}
+VDRAIN drain_bias vss {vddd - 0.2}
 XLI drain_a drain_b gate_a gate_b vddd vss comparator_latch_input
 HDIFFA diff_half vss VDRAINA 1
 HDIFFB diff_out diff_half VDRAINB -1

@@ -1,16 +1,9 @@
-* Trim comparator offset and hysteresis without mismatch, typical corner
+* Trim comparator offset and hysteresis without mismatch
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../../spice/comparator.spice
-
-.param vsupply=1.2
-.temp 27
 .options method=gear reltol=1e-4
 
-VDDA vdda 0 {vsupply}
-VDDD vddd 0 {vsupply}
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
 VSS vss 0 0
 IBT vdda vbt 10u
 XMBT vbt vbt vss vss sg13_lv_nmos w=2u l=1u
@@ -38,11 +31,11 @@ CTRIMP trimp vss 1p
 CTRIMN trimn vss 1p
 
 * Controls through 500 ohm
-VEN enable_source vss PWL(0 0 200n 0 200.1n {vsupply})
+VEN enable_source vss PWL(0 0 200n 0 200.1n {vddd})
 REN enable_source cmp_en 500
-VCHOP chop_source vss PWL(0 0 1500n 0 1500.1n {vsupply})
+VCHOP chop_source vss PWL(0 0 1500n 0 1500.1n {vddd})
 RCHOP chop_source cmp_chop 500
-VSTROBE strobe_source vss PULSE(0 {vsupply} 225n 100p 100p 24.9n 50n)
+VSTROBE strobe_source vss PULSE(0 {vddd} 225n 100p 100p 24.9n 50n)
 RSTROBE strobe_source strobe 500
 
 XC trimp trimn cmp_out cmp_en cmp_chop strobe vbt vdda vddd vss comparator
