@@ -88,6 +88,65 @@ with the 1 ns step, because a 20 ps cap would cost the tone several times its 24
 figures come from held levels and whole-period averages, but the transition area inside each
 tone sample is taken with the same coarse step and has not been checked with a finer one.
 
+## Drawn array
+
+layout/array.py draws the array with the kit's PCells: the 60 MSB segments and 12 VBM replica
+segments on a 6 x 12 grid, each unit as a quad symmetric about the grid centre, the 64 LSB
+cells and 32 VBL replica cells on a 4 x 24 grid beside it, a dummy ring around each grid and
+the three replica and dummy switches above them. It is 194.06 x 107.00 um (20,764 um^2), and
+`signoff run signoff/array.toml` passes DRC in the kit's deck and LVS (figure in
+doc/array_layout.png).
+
+**DRC and LVS of the first layouts.** A Metal1 pad on the gate of XSD was under the minimum
+area; it is larger now. The rail that joined the two grids crossed their tap rails with
+contacts closer than Cnt.b allows, so it is drawn without contacts. The next join left a
+0.1 um gap in Activ and Metal1, which split VSS, and LVS reported that VSS reached the rest of
+its net only through the substrate; the join now overlaps both rails.
+
+**The extracted array pushed settling to 10.5 ns at slow.** With the first-cut clock buffer,
+each common-source node gained 4 to 13 fF to quiet nets (VSS, VBM, the replica drain), about
+120 fF in all, and the 0.45 LSB clock kick on a held code grew to about 0.53 LSB, past the
+0.5 LSB band, so the bench read the last kick of the hold. Removing those capacitances in a
+copy of the extracted netlist brought it back to 2.5 ns, and a VSS shield over the gates made
+it worse. Three layout changes did not help, so the fix went into the clock buffer (the kick
+note above). With that fix the same extracted array reads 2.43 ns.
+
+**A planted fault patch stopped applying** after edits moved its context lines. It is made
+again from the current script; `signoff run signoff/array.toml` reports it caught by LVS.
+
+## Trim
+
+**Every carry kept a step of about -0.12 LSB after trim.** A search keeps a trial bit while
+the unit side is still short, so each code is the floor of its balance point and half a word
+low on average. The chopped offset o cancels that bias, but each word added c_k - 64 - o and
+kept k half-words. The word sum now adds one half-word for each unit, so
+d = m + 1/2 - 64 - o. The logic test test_carry_centre runs 200 random arrays, offsets and
+carry steps with a fixed seed and averages the DNL at the 15 carries after trim: -0.0024 LSB
+with the centred words, and -0.1285 LSB when the same test was run on the old word sum before
+the change. The linearity bench prints mean_carry_dnl_lsb. Note that a part without mismatch
+now shows carries of -0.18 and +0.07 LSB in turn (every search gives 63, so the centred words
+round alternately), with DNL 0.20 LSB after trim against 0.07 before (`signoff sim
+signoff/nuncal.toml linearity --corner tt --samples 0`, schematic). That is the word
+quantisation of 0.25 LSB.
+
+## Reload
+
+The reload bench (benches/reload.py) trims at 1.2 V and 27 C on the tt process, then loads the
+trim's 15 words into the table through the cosimulation wrapper at 1.08 V and -40 C and at
+1.32 V and 85 C and sweeps the linearity codes at each. The wrapper prints the table it holds
+when the sweep starts, and the bench fails unless it equals the trim's words. Without mismatch
+(`signoff sim signoff/nuncal.toml reload --corner tt`, schematic array, before the clock buffer
+change) the trim gave words 63 63 62 62 61 61 60 60 59 59 58 58 57 57 56 and both later runs
+loaded exactly these.
+
+| Run | INL (LSB) | DNL (LSB) | Mean carry DNL (LSB) |
+|---|---|---|---|
+| 1.08 V, -40 C | 0.182 | 0.332 | -0.196 |
+| 1.32 V, 85 C | 0.203 | 0.210 | +0.075 |
+
+The mean carry step moves by -0.13 LSB cold and +0.14 LSB hot against the nominal linearity
+run, which is the bias ratio drift of the first note in this file.
+
 ## Comparator
 
 **The SR latch sat metastable after the operating point.** With the StrongARM in reset both
