@@ -54,7 +54,7 @@ CROSSED := benches/crossed/crossed.toml
 CROSSED_BENCHES := units function settling comparator_offset comparator_noise comparator_headroom caldac_bits
 
 .PHONY: crossed
-crossed: rtl
+crossed: all
 	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --samples 0 -j 2
 
 # one bench at one corner while designing
