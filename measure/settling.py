@@ -5,7 +5,8 @@ import math
 import numpy as np
 
 
-def _record(t, v):
+def checked_record(t, v):
+    """The two columns of a transient record as arrays, refused if they can't be one."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
@@ -22,7 +23,7 @@ def _record(t, v):
 
 def settling_time(t, v, t_edge, v_final, tol):
     """Time from t_edge after which |v - v_final| <= tol holds to the end of the record."""
-    t, v = _record(t, v)
+    t, v = checked_record(t, v)
     for name, value in (("t_edge", t_edge), ("v_final", v_final), ("tol", tol)):
         if not math.isfinite(value):
             raise ValueError(f"{name} is not a finite number")
@@ -62,7 +63,7 @@ def worst(times):
 
 def hold_excursion(t, v, start, end):
     """Largest distance of v from its own time average over [start, end]."""
-    t, v = _record(t, v)
+    t, v = checked_record(t, v)
     for name, value in (("start", start), ("end", end)):
         if not math.isfinite(value):
             raise ValueError(f"{name} is not a finite number")

@@ -5,7 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from measure.settling import settling_time
+
+from measure.settling import checked_record, settling_time
 
 LEVEL_POINTS = 201
 
@@ -16,20 +17,6 @@ class StepResponse:
     final: float
     overshoot_pct: float
     settle: float
-
-
-def _record(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or value.ndim != 1 or time.size != value.size:
-        raise ValueError("time and value must be two lists of equal length")
-    if time.size < 2:
-        raise ValueError("a record needs at least two samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("record holds NaN or inf")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time is not sorted")
-    return time, value
 
 
 def _window(time, value, start, stop):
@@ -50,7 +37,7 @@ def step_response(time, value, step_at, window, tolerance=0.02, min_step=0.0):
     the step. Settling is the time from step_at until the value stays within tolerance of
     the step around the final level.
     """
-    time, value = _record(time, value)
+    time, value = checked_record(time, value)
     for name, number in (("step_at", step_at), ("window", window), ("tolerance", tolerance)):
         if not math.isfinite(number):
             raise ValueError(f"{name} is not a finite number")

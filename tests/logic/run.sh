@@ -11,6 +11,9 @@ failed=0
 
 pass() { passed=$((passed + 1)); echo "PASS $1"; }
 fail() { failed=$((failed + 1)); echo "FAIL $1: $2"; }
+trace_verdict() {
+  if [ $trace_errors -eq 0 ]; then pass "$1"; else fail "$1" "$trace_errors trace errors"; fi
+}
 
 # expect COUNT PATTERN LOG: exactly COUNT lines of LOG match
 trace_errors=0
@@ -73,11 +76,7 @@ for bench in "$here"/test_*.sv; do
     expect 15 '^nuncal_trim: word k=([1-9]|1[0-5]) value=[0-9]+ clamped=[01]$' "$log"
     expect 1 '^nuncal_trim: done time_ps=[0-9]+ cycles=140 fault=0$' "$log"
     expect 1 '^nuncal_table: sweep time_ps=[0-9]+ words( 64){15}$' "$log"
-    if [ $trace_errors -eq 0 ]; then
-      pass "$name trace"
-    else
-      fail "$name trace" "$trace_errors trace errors"
-    fi
+    trace_verdict "$name trace"
   fi
 
   # The preset's table lines, then files that must be refused and leave the reset table
@@ -95,11 +94,7 @@ for bench in "$here"/test_*.sv; do
       expect 2 '^nuncal_table: sweep time_ps=[0-9]+ words( 64){15}$' "$log"
       expect 1 "^RESULT $name failures=0$" "$log"
     done
-    if [ $trace_errors -eq 0 ]; then
-      pass "$name table lines"
-    else
-      fail "$name table lines" "$trace_errors trace errors"
-    fi
+    trace_verdict "$name table lines"
   fi
 done
 

@@ -147,6 +147,79 @@ loaded exactly these.
 The mean carry step moves by -0.13 LSB cold and +0.14 LSB hot against the nominal linearity
 run, which is the bias ratio drift of the first note in this file.
 
+## Replica loops
+
+Each replica's always-on switch closes a local loop around the replica diode. The replica step
+bench (benches/replica_step.spice) holds nuncal_core at code 511 in normal mode with its real
+loads and steps IREF by 2% with a 1 ns edge through the bench source's 10 MOhm and 2 pF. Both
+lines rise monotonically at every corner: the overshoot prints as 2e-7 % or less, a rounding
+residue of the final level, and VBM settles to 2% of its step in 122 to 148 ns and VBL in 283
+to 398 ns (`signoff sim signoff/nuncal.toml replica_step --corner C`, schematic array). The
+IREF mirror filters a 1 ns edge, so a fast local mode would hardly be excited by it. As a
+further check we injected a 2% current step with a 1 ns edge straight into VBM (7.5 uA) and
+VBL (1.25 uA) in copies of those run folders: neither line overshot at any corner, and they
+settled in 92 to 113 ns and 259 to 368 ns. That injection is not part of the committed bench.
+
+## Crossed corners
+
+The locked corners keep process, supply and temperature together. benches/crossed/crossed.toml
+pulls them apart and runs each block's shortest bench once at ten crossings (`make crossed`,
+kept out of signoff/ so that CI does not run it). Every run is without mismatch.
+
+| Corner | Devices | VDDA (V) | VDDD (V) | Temperature | Passives |
+|---|---|---|---|---|---|
+| ss_high | ss | 1.32 | 1.32 | -40 C | wcs |
+| ff_low | ff | 1.08 | 1.08 | 85 C | bcs |
+| sf_low, sf_high | sf | 1.08, 1.32 | as VDDA | 27 C | typical |
+| fs_low, fs_high | fs | 1.08, 1.32 | as VDDA | 27 C | typical |
+| ff_wcs | ff | 1.32 | 1.32 | 85 C | wcs |
+| ss_bcs | ss | 1.08 | 1.08 | -40 C | bcs |
+| vdda_low | tt | 1.08 | 1.32 | 27 C | typical |
+| vddd_low | tt | 1.32 | 1.08 | 27 C | typical |
+
+**Settling missed at ss_high and fs_high with the first-cut clock buffer.** The first pass ran
+on the schematic before the clock buffer change: every block held at every crossing except the
+settling bench, which read 10.35 ns at ss_high and 10.31 ns at fs_high. There the clock kick on
+a held code (0.54 and 0.50 LSB) passed the 0.5 LSB band. The cause and the fix are those of the
+clock kick note under Dynamics, found there independently; the pass gate on copies of the run
+folders gave 0.15 LSB and 2.43 ns at ss_high. The tables below are from the current design with
+the drawn array (`signoff sim benches/crossed/crossed.toml BENCH --corner CORNER --samples 0`).
+
+| Corner | bias_ratio | Mean MSB unit (uA) | Mean LSB cell (uA) | settling time_ns | clock_kick_lsb | function error_lsb |
+|---|---|---|---|---|---|---|
+| ss_high | 1.0043 | 126.7 | 1.972 | 2.25 | 0.174 | FUNCTION_ss_high |
+| ff_low | 1.0033 | 126.4 | 1.969 | 2.26 | 0.166 | FUNCTION_ff_low |
+| sf_low | 1.0031 | 124.8 | 1.944 | 2.33 | 0.239 | FUNCTION_sf_low |
+| sf_high | 1.0040 | 128.0 | 1.992 | 2.21 | 0.209 | FUNCTION_sf_high |
+| fs_low | 1.0032 | 124.9 | 1.946 | 2.33 | 0.192 | FUNCTION_fs_low |
+| fs_high | 1.0060 | 128.6 | 1.997 | 2.22 | 0.165 | FUNCTION_fs_high |
+| ff_wcs | 1.0062 | 129.8 | 2.016 | 2.18 | 0.161 | FUNCTION_ff_wcs |
+| ss_bcs | 1.0036 | 123.9 | 1.930 | 2.43 | 0.174 | FUNCTION_ss_bcs |
+| vdda_low | 1.0044 | 125.4 | 1.951 | 2.23 | 0.143 | FUNCTION_vdda_low |
+| vddd_low | 1.0037 | 127.8 | 1.989 | 2.32 | 0.167 | FUNCTION_vddd_low |
+
+Every bias ratio lies inside the locked corners' own span on the drawn array (1.0034 at tt,
+1.0036 at slow, 1.0061 at fast), so a table trimmed at tt sees at most +0.17 LSB of extra carry
+step at any crossing (64 LSB for each unit of ratio). sf_low has the largest kick, 0.239 LSB
+against our 0.25 LSB row, which is judged at the locked corners only.
+
+The comparator and calibration DAC blocks did not change after the first pass, so their
+figures stand from it (schematic). The comparator's offset deck finds no systematic offset at
+any crossing; its noise estimate from .noise is 68 to 115 uV rms against 150 uV; its gain is 3.3
+to 5.7. Headroom with 96 I_u in both trim nodes leaves the input pair 14 mV of margin at ff_wcs
+and 31 mV at ff_low, the thinnest cases, against 37 mV at the locked fast corner. The
+calibration DAC's worst carry error is +0.031 I_u (sf_low) and its most negative -0.016 I_u,
+far from the -0.25 I_u that would make it non-monotonic, and its range is 0.999 of 31.75 I_u
+everywhere.
+
+At vdda_low the common-source node of an MSB unit sits at 0.743 V, so at the full-scale output
+level (0.88 V) the on switch has 137 mV across it, not the 60 mV first estimated. It then works
+as a weaker cascode, and the function error rose from 0.07 LSB at tt to 0.24 LSB in the first
+pass, within the 1.0 LSB limit.
+
+The replica step bench ran at the locked corners only, and the startup, tone and linearity
+benches were not run at the crossings, because they take 15 to 35 CPU minutes each.
+
 ## Comparator
 
 **The SR latch sat metastable after the operating point.** With the StrongARM in reset both
@@ -169,7 +242,9 @@ latch quiet and well matched enough to sit behind a gain of about 4.4 (3.4 at fa
 step, so a 0.1 mV trial came out wrong. The pair now runs at 80 uA a side with 3.7 kOhm loads
 and 430 fF output capacitors; the estimate from .noise is 88 uV at tt, and a 40 mV step
 settles to about 12 uV at the strobe at the slow corner (comparator design benches in
-benches/blocks, typical deck with the corner edited for slow and fast).
+benches/blocks, run then as a typical deck with the corner edited by hand for slow and fast;
+they now take the corner from sign-off, for example `signoff sim
+benches/crossed/crossed.toml comparator_noise --corner tt,slow,fast --samples 0`).
 
 **Latch kickback moved the load nodes.** Up to 20 uV reached the load nodes against the input
 before the latch committed. Larger preamplifier capacitors and a slower latch bring this to
