@@ -5,7 +5,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-
 from measure.settling import checked_record, settling_time
 
 LEVEL_POINTS = 201
