@@ -187,21 +187,24 @@ the drawn array (`signoff sim benches/crossed/crossed.toml BENCH --corner CORNER
 
 | Corner | bias_ratio | Mean MSB unit (uA) | Mean LSB cell (uA) | settling time_ns | clock_kick_lsb | function error_lsb |
 |---|---|---|---|---|---|---|
-| ss_high | 1.0043 | 126.7 | 1.972 | 2.25 | 0.174 | FUNCTION_ss_high |
-| ff_low | 1.0033 | 126.4 | 1.969 | 2.26 | 0.166 | FUNCTION_ff_low |
-| sf_low | 1.0031 | 124.8 | 1.944 | 2.33 | 0.239 | FUNCTION_sf_low |
-| sf_high | 1.0040 | 128.0 | 1.992 | 2.21 | 0.209 | FUNCTION_sf_high |
-| fs_low | 1.0032 | 124.9 | 1.946 | 2.33 | 0.192 | FUNCTION_fs_low |
-| fs_high | 1.0060 | 128.6 | 1.997 | 2.22 | 0.165 | FUNCTION_fs_high |
-| ff_wcs | 1.0062 | 129.8 | 2.016 | 2.18 | 0.161 | FUNCTION_ff_wcs |
-| ss_bcs | 1.0036 | 123.9 | 1.930 | 2.43 | 0.174 | FUNCTION_ss_bcs |
-| vdda_low | 1.0044 | 125.4 | 1.951 | 2.23 | 0.143 | FUNCTION_vdda_low |
-| vddd_low | 1.0037 | 127.8 | 1.989 | 2.32 | 0.167 | FUNCTION_vddd_low |
+| ss_high | 1.0043 | 126.7 | 1.972 | 2.25 | 0.174 | 0.239 |
+| ff_low | 1.0033 | 126.4 | 1.969 | 2.26 | 0.166 | 0.228 |
+| sf_low | 1.0031 | 124.8 | 1.944 | 2.33 | 0.239 | 0.168 |
+| sf_high | 1.0040 | 128.0 | 1.992 | 2.21 | 0.209 | 0.227 |
+| fs_low | 1.0032 | 124.9 | 1.946 | 2.33 | 0.192 | 0.190 |
+| fs_high | 1.0060 | 128.6 | 1.997 | 2.22 | 0.165 | 0.346 |
+| ff_wcs | 1.0062 | 129.8 | 2.016 | 2.18 | 0.161 | 0.383 |
+| ss_bcs | 1.0036 | 123.9 | 1.930 | 2.43 | 0.174 | 0.194 |
+| vdda_low | 1.0044 | 125.4 | 1.951 | 2.23 | 0.143 | 0.276 |
+| vddd_low | 1.0037 | 127.8 | 1.989 | 2.32 | 0.167 | 0.211 |
 
 Every bias ratio lies inside the locked corners' own span on the drawn array (1.0034 at tt,
 1.0036 at slow, 1.0061 at fast), so a table trimmed at tt sees at most +0.17 LSB of extra carry
 step at any crossing (64 LSB for each unit of ratio). sf_low has the largest kick, 0.239 LSB
-against our 0.25 LSB row, which is judged at the locked corners only.
+against our 0.25 LSB row, which is judged at the locked corners only. The function bench runs
+without a trim, so its error carries the systematic bias ratio as a step of about 0.2 LSB at
+every carry; it rose from 0.05 to 0.36 LSB in the first pass to 0.17 to 0.38 LSB on the drawn
+array, whose ratio sits about 0.25% higher, and stays under the 1.0 LSB limit everywhere.
 
 The comparator and calibration DAC blocks did not change after the first pass, so their
 figures stand from it (schematic). The comparator's offset deck finds no systematic offset at
@@ -214,8 +217,7 @@ everywhere.
 
 At vdda_low the common-source node of an MSB unit sits at 0.743 V, so at the full-scale output
 level (0.88 V) the on switch has 137 mV across it, not the 60 mV first estimated. It then works
-as a weaker cascode, and the function error rose from 0.07 LSB at tt to 0.24 LSB in the first
-pass, within the 1.0 LSB limit.
+as a weaker cascode; the function error there is 0.28 LSB, within the 1.0 LSB limit.
 
 The replica step bench ran at the locked corners only, and the startup, tone and linearity
 benches were not run at the crossings, because they take 15 to 35 CPU minutes each.
