@@ -137,7 +137,8 @@ as schematics, those above them on the schematic.
        the reload run, the model and the flow all add to CI's time.
      - Linearity at most 35 CPU minutes a run with the drawn array, the reload run with its
        own ``minutes``, whole CI at most 75 minutes with the drawn array.
-     - the CPU table in the design notes
+     - the CPU table in the design notes: linearity 31.8 to 33.2 CPU min a run, reload 30.6, whole
+       CI 71 min on this 8-core machine
    * - R3-1
      - high
      - The units bench summed device probes by instance name, which the extracted array

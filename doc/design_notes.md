@@ -264,6 +264,14 @@ now builds it from the Makefile (`make rtl`).
 thresholds emits X while an edge passes, and Icarus counts 0 to X and X to 1 as two rising
 edges. The input bridges use one threshold at VDDD/2.
 
+**The table preset's file name did not reach the wrapper.** A d_cosim `sim_args` entry that
+holds `=` is parsed as a parameter expression and fails with "Undefined parameter", so the
+reload runs pass the file as the plusarg `+table_words+FILE`.
+
+**Word arithmetic went unsigned in Icarus.** A `logic [6:0]` minus an `int` is computed
+unsigned there, which made the reference of the logic tests wrong for words below the
+subtrahend; the testbench casts such operands to `int`.
+
 ## Simulation time
 
 **XSPICE forces trtol to 1.** Any A device makes ngspice cut trtol from 7 to 1, which halved
@@ -304,18 +312,40 @@ the decks use `tran 1n`.
 
 ## Run times
 
-CPU time of one run of each bench in the sign-off run of this version, read from the process
-list while eight runs shared the eight cores (so each is somewhat longer than on an idle
-machine):
+CPU time of each run in the clean-clone CI run of this version (`bash .ci/run`, commit
+a66b891), read from the process list every 20 s while the runs shared the eight cores (one of
+them also carried a reload run with mismatch for most of the time), so each figure is a little
+longer than on an idle machine and up to 20 s short of the run's end:
 
-| Bench | Corner | CPU time of one run |
-|---|---|---|
-| linearity | tt, slow, fast | 30 to 33 min (budget 15 min) |
-| tone | tt | about 24 min |
-| function | tt, slow, fast | 4 to 6 min |
-| startup | tt, slow, fast | 13 to 16 min |
-| settling | slow | about 2 min |
-| units | tt | a few seconds a seed, 30 seeds |
+| Bench | Corner | CPU time of one run | Budget |
+|---|---|---|---|
+| linearity | tt, slow, fast, two seeds each | 31.8 to 33.2 min | 35 min with the drawn array |
+| reload | tt | 30.6 min (trim 13.2, cold sweep 8.4, hot sweep 9.0, printed by the bench) | its own `minutes` |
+| tone | tt | 25.0 min | |
+| startup | tt, slow, fast | 12.1 to 13.1 min | |
+| function | tt, slow, fast | 5.9 to 7.2 min | |
+| settling | tt, slow, fast | 3.2 to 3.9 min (20 ps step) | |
+| replica_step | tt, slow, fast | 1.4 to 1.9 min | |
+| units | tt (30 seeds), and tt, slow, fast nominal | a few seconds each | |
+| array configuration | DRC, LVS, extraction, ratio bench and the layout fault | 36 s wall | |
 
-The whole CI run (`bash .ci/run` in a clean clone on this 8-core machine) took about 50 minutes
-of wall time, most of it the six linearity runs and the tone running side by side.
+The whole CI run took 4267 s (71 min) of wall time against the 75 min target for the drawn
+array. The reload run started only when the linearity runs freed their cores, about 40 min in,
+and set the end. signoff starts runs in the order of the rows, the locked rows first, so
+putting the reload and startup rows first among our own would start the reload about 20 min
+in; we have not tried that.
+
+## Reload with mismatch
+
+`make reload-seed SEED=1` runs the reload bench once without mismatch and on draws 10001 and
+10002 (extracted array, the current design):
+
+| Sample | INL cold / hot (LSB) | DNL cold / hot (LSB) | Mean carry DNL cold / hot (LSB) |
+|---|---|---|---|
+| nominal | 0.215 / 0.249 | 0.228 / 0.268 | +0.092 / +0.132 |
+| 10001 | 0.267 / 0.184 | 0.144 / 0.184 | -0.036 / -0.011 |
+| 10002 | 0.334 / 0.346 | 0.258 / 0.264 | +0.126 / +0.153 |
+
+Every table was loaded exactly as trimmed, nothing saturated, and every figure is inside the
+specification's INL and DNL limits. The trim of draw 10002 stopped once with "timestep too
+small, cause unrecorded" and passed on the bench's second attempt with a shorter step.
