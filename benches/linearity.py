@@ -66,14 +66,8 @@ def build_deck(workdir, tstep=1e-9):
     stop = second_start + (len(CODES) + 3) * PERIOD
 
     title = f"Nuncal linearity at {os.environ.get('SIGNOFF_CORNER', '?')}, sample {os.environ.get('SIGNOFF_SEED', '?')}"
-    sources = "\n".join([
-        stimulus.clock_source(PERIOD, CLOCK_DELAY),
-        stimulus.control_source("RST_N", [(RESET_END, 1)]),
-        stimulus.control_source("TRIM", [(trim_at, 1)]),
-        stimulus.control_source("SCAN_EN", []),
-        stimulus.control_source("SCAN_IN", []),
-        stimulus.data_sources(first + [(trim_at, 512)] + second),
-    ])
+    sources = stimulus.pin_sources(PERIOD, CLOCK_DELAY, RESET_END, first + [(trim_at, 512)] + second,
+                                   [(trim_at, 1)])
     control = f"""save v(outp) v(outn) v(trim) v(trim_done) v(trim_fault)
 tran {tstep:.3e} {stop:.6e}
 wrdata {workdir}/linearity.txt v(outn)-v(outp) v(trim) v(trim_done) v(trim_fault)"""
@@ -110,6 +104,12 @@ def simulate(workdir, name, build):
         print(output[-3000:])
         raise SystemExit(f"{name}: ngspice failed")
     return output, attempt, reversals
+
+
+def saturated_count(searches, words):
+    """Words clamped or at an end of the calibration DAC, and searches that ended at one."""
+    saturated = sum(1 for value, clamped in words.values() if clamped or value in (1, 127))
+    return saturated + sum(1 for code in searches if code in (0, 127))
 
 
 def crossing(time, values, level, after=0.0):
@@ -168,8 +168,7 @@ def main():
     cycles = sum(1 for edge in rising if trim_edge < edge < done_edge)
 
     searches, words, carry_x30, (logic_cycles, fault) = parse_trace(output)
-    saturated = sum(1 for value, clamped in words.values() if clamped or value in (1, 127))
-    saturated += sum(1 for code in searches if code in (0, 127))
+    saturated = saturated_count(searches, words)
 
     print_figure("inl_lsb", trimmed.inl_lsb)
     print_figure("dnl_lsb", trimmed.dnl_lsb)

@@ -95,12 +95,7 @@ def header(title):
 
 def pins(schedule, clock_period=PERIOD, clock_delay=CLOCK_DELAY, reset_end=RESET_END, trim=()):
     return f"""* pins
-{stimulus.clock_source(clock_period, clock_delay)}
-{stimulus.control_source('RST_N', [(reset_end, 1)])}
-{stimulus.control_source('TRIM', list(trim))}
-{stimulus.control_source('SCAN_EN', [])}
-{stimulus.control_source('SCAN_IN', [])}
-{stimulus.data_sources(schedule)}
+{stimulus.pin_sources(clock_period, clock_delay, reset_end, schedule, trim)}
 """
 
 

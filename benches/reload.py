@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from benches import stimulus  # noqa: E402
 from benches.linearity import (  # noqa: E402
     CLOCK_DELAY, CODES, PERIOD, RESET_END, TRIM_ALLOWANCE, WORD_LSB,
-    cosim_deck, parse_trace, schedule, simulate, sweep,
+    cosim_deck, parse_trace, saturated_count, schedule, simulate, sweep,
 )
 from measure.figures import print_figure  # noqa: E402
 from measure.linearity import mean_carry_dnl  # noqa: E402
@@ -29,17 +29,6 @@ def title(run, vdd, temp):
             f"{os.environ.get('SIGNOFF_PROCESS', '?')}, sample {os.environ.get('SIGNOFF_SEED') or 'nominal'}")
 
 
-def pins(trim_changes, data_changes):
-    return "\n".join([
-        stimulus.clock_source(PERIOD, CLOCK_DELAY),
-        stimulus.control_source("RST_N", [(RESET_END, 1)]),
-        stimulus.control_source("TRIM", trim_changes),
-        stimulus.control_source("SCAN_EN", []),
-        stimulus.control_source("SCAN_IN", []),
-        stimulus.data_sources(data_changes),
-    ])
-
-
 def trim_deck(workdir, tstep):
     trim_at = RESET_END + 2 * PERIOD
     stop = trim_at + TRIM_ALLOWANCE * PERIOD
@@ -47,7 +36,8 @@ def trim_deck(workdir, tstep):
     control = f"""save v(trim_done) v(trim_fault)
 tran {tstep:.3e} {stop:.6e}
 wrdata {workdir}/reload_trim.txt v(trim_done) v(trim_fault)"""
-    return cosim_deck(title("trim", vdd, temp), pins([(trim_at, 1)], [(trim_at, 512)]), control,
+    sources = stimulus.pin_sources(PERIOD, CLOCK_DELAY, RESET_END, [(trim_at, 512)], [(trim_at, 1)])
+    return cosim_deck(title("trim", vdd, temp), sources, control,
                       stimulus.conditions(vdd, temp))
 
 
@@ -64,7 +54,8 @@ def reload_deck(workdir, run, words_path, tstep):
     control = f"""save v(outp) v(outn)
 tran {tstep:.3e} {stop:.6e}
 wrdata {workdir}/reload_{run}.txt v(outn)-v(outp)"""
-    return cosim_deck(title(run, vdd, temp), pins([], changes), control,
+    sources = stimulus.pin_sources(PERIOD, CLOCK_DELAY, RESET_END, changes)
+    return cosim_deck(title(run, vdd, temp), sources, control,
                       stimulus.conditions(vdd, temp), [f"+table_words+{words_path}"])
 
 
@@ -109,8 +100,7 @@ def main():
     if record["trim_done"][-1] < TRIM_CONDITIONS[0] / 2:
         raise SystemExit("reload trim: TRIM_DONE is low at the end of the trim run")
     trimmed = [words[k][0] for k in range(1, 16)]
-    saturated = sum(1 for value, clamped in words.values() if clamped or value in (1, 127))
-    saturated += sum(1 for code in searches if code in (0, 127))
+    saturated = saturated_count(searches, words)
 
     words_path = workdir / "trim_words.txt"
     words_path.write_text("".join(f"{word}\n" for word in trimmed))

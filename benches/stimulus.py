@@ -57,6 +57,18 @@ def control_source(name, changes, initial=0):
     return f"V{name} S{name} 0 {pwl(changes, initial)}\nR{name} S{name} {name} {SOURCE_OHMS}"
 
 
+def pin_sources(period, clock_delay, reset_end, data, trim=()):
+    """CLK, RST_N, TRIM, the idle scan pins and DATA through the source resistance."""
+    return "\n".join([
+        clock_source(period, clock_delay),
+        control_source("RST_N", [(reset_end, 1)]),
+        control_source("TRIM", list(trim)),
+        control_source("SCAN_EN", []),
+        control_source("SCAN_IN", []),
+        data_sources(data),
+    ])
+
+
 def clock_source(period, delay, stop=None):
     """CLK through the source resistance; rising edges at delay + k * period."""
     high = period / 2 - CLOCK_EDGE
