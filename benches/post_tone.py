@@ -12,7 +12,7 @@ from benches import make_decks  # noqa: E402
 from benches import stimulus  # noqa: E402
 from measure.figures import print_figure  # noqa: E402
 from measure.readers import read_wrdata  # noqa: E402
-from measure.spectrum import harmonic_dbc, period_average, sfdr_dbc  # noqa: E402
+from measure.spectrum import harmonic_dbc, ideal_through_output, period_average, sfdr_dbc  # noqa: E402
 
 PERIOD = make_decks.PERIOD
 
@@ -55,8 +55,10 @@ def main():
     print_figure("power_mw", power)
 
     # The 256 codes quantise to a spur of their own, so the circuit cannot read better than
-    # the ideal record; this is that limit, printed beside the circuit's figure.
-    print_figure("sfdr_ideal_dbc", sfdr_dbc(make_decks.TONE_CODES, cycles))
+    # the ideal record; this is that limit, taken through the record's own switching delay and
+    # output pole and printed beside the circuit's figure.
+    ideal = ideal_through_output(samples, make_decks.TONE_CODES)
+    print_figure("sfdr_ideal_dbc", sfdr_dbc(ideal, cycles))
 
 
 if __name__ == "__main__":

@@ -69,6 +69,33 @@ def sfdr_dbc(samples, cycles):
     return float(10 * np.log10(fundamental / spur))
 
 
+def ideal_through_output(samples, codes):
+    """The codes as the circuit's period averages would show them with no error of their own.
+
+    The output steps some time after the falling edge that opens each average and then
+    follows the 100 ohm and 2 pF pole, so every average holds a share of the code before it.
+    We fit that share (and a gain and offset) to the record by least squares and apply it to
+    the codes, so that the ideal figure is read on the same basis as the circuit's.
+    """
+    s = np.asarray(samples, dtype=float)
+    x = np.asarray(codes, dtype=float)
+    if s.ndim != 1 or x.ndim != 1 or s.size != x.size or s.size < 3:
+        raise ValueError("samples and codes must be two lists of equal length, at least three")
+    if not (np.all(np.isfinite(s)) and np.all(np.isfinite(x))):
+        raise ValueError("samples or codes hold NaN or inf")
+
+    # the record is coherent, so the code before the first is the last
+    previous = np.roll(x, 1)
+    design = np.column_stack([np.ones_like(x), x, previous])
+    coefficients, _, rank, _ = np.linalg.lstsq(design, s, rcond=None)
+    if rank < 3:
+        raise ValueError("the codes do not move enough to fit the share of the previous code")
+    gain_now, gain_before = coefficients[1], coefficients[2]
+    if not gain_now + gain_before > 0:
+        raise ValueError("the record moves against the codes")
+    return (gain_now * x + gain_before * previous).tolist()
+
+
 def harmonic_dbc(samples, cycles, order):
     """Level of harmonic `order` against the fundamental in dBc (negative below it).
 

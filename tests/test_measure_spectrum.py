@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.spectrum import harmonic_dbc, lowest_sfdr, period_average, sfdr_dbc
+from measure.spectrum import harmonic_dbc, ideal_through_output, lowest_sfdr, period_average, sfdr_dbc
 
 PERIOD = 4e-9
 SAMPLES = 256
@@ -210,3 +210,55 @@ def test_lowest_sfdr_refuses_no_records_or_a_bad_one():
     bad[5] = np.nan
     with pytest.raises(ValueError, match="NaN"):
         lowest_sfdr({"a": tone(), "b": bad}, CYCLES)
+
+
+def quantised_tone():
+    n = np.arange(256)
+    return np.round(511.5 + 460 * np.sin(2 * math.pi * 25 * n / 256))
+
+
+@pytest.mark.parametrize("share", [0.25, 0.125])
+def test_ideal_takes_the_share_of_the_previous_code(share):
+    codes = quantised_tone()
+    samples = 3e-4 * ((1 - share) * codes + share * np.roll(codes, 1)) - 0.2
+    ideal = ideal_through_output(samples, codes)
+    expected = 3e-4 * ((1 - share) * codes + share * np.roll(codes, 1))
+    assert ideal == pytest.approx(expected.tolist(), abs=1e-9)
+
+
+def test_ideal_is_the_codes_when_the_output_steps_at_the_edge():
+    codes = quantised_tone()
+    ideal = np.asarray(ideal_through_output(0.5 * codes, codes))
+    assert sfdr_dbc(ideal, 25) == pytest.approx(sfdr_dbc(codes, 25), abs=1e-9)
+
+
+def test_ideal_does_not_take_the_next_code_for_the_previous():
+    codes = quantised_tone()
+    samples = 0.75 * codes + 0.25 * np.roll(codes, -1)
+    ideal = np.asarray(ideal_through_output(samples, codes))
+    assert np.max(np.abs(ideal - samples)) > 1.0
+
+
+def test_late_switching_lifts_the_ideal_figure():
+    codes = quantised_tone()
+    late = ideal_through_output(0.8 * codes + 0.2 * np.roll(codes, 1), codes)
+    assert sfdr_dbc(late, 25) == pytest.approx(73.345, abs=0.01)
+    assert sfdr_dbc(codes, 25) == pytest.approx(72.357, abs=0.01)
+
+
+@pytest.mark.parametrize("samples, codes", [
+    ([1.0, 2.0, 3.0], [1.0, 2.0]),
+    ([1.0, 2.0], [1.0, 2.0]),
+    ([1.0, float("nan"), 3.0, 4.0], [1.0, 2.0, 3.0, 4.0]),
+    ([5.0, 5.0, 5.0, 5.0], [7.0, 7.0, 7.0, 7.0]),
+    ([[1.0, 2.0, 3.0]], [[1.0, 2.0, 3.0]]),
+])
+def test_ideal_refuses_bad_records(samples, codes):
+    with pytest.raises(ValueError):
+        ideal_through_output(samples, codes)
+
+
+def test_ideal_refuses_a_record_against_the_codes():
+    codes = quantised_tone()
+    with pytest.raises(ValueError):
+        ideal_through_output(-codes, codes)

@@ -124,3 +124,16 @@ def test_missing_supply_setting_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(SystemExit):
         post_tone.main()
+
+
+def test_ideal_figure_follows_late_switching(tmp_path, monkeypatch, capsys):
+    # a quarter period late, the ideal record is read through the same mix of codes
+    time, out = staircase(PERIOD / 4)
+    current_a = np.full_like(time, -2.2e-3)
+    current_d = np.full_like(time, -0.8e-3)
+    np.savetxt(tmp_path / "tone.txt", np.column_stack([time, out, time, current_a, time, current_d]))
+    printed = run_main(monkeypatch, capsys, tmp_path)
+    codes = np.array(make_decks.TONE_CODES, dtype=float)
+    assert float(printed["sfdr_ideal_dbc"]) == pytest.approx(sfdr_dbc(0.75 * codes + 0.25 * np.roll(codes, 1), 25), abs=1e-3)
+    assert float(printed["sfdr_ideal_dbc"]) > 67.18 + 4.0
+    assert float(printed["sfdr_ideal_dbc"]) == pytest.approx(float(printed["sfdr_dbc"]), abs=1e-3)
