@@ -22,6 +22,7 @@ module nuncal_logic (
   output logic        scan_out
 );
 
+  logic         rst_meta_n, rst_sync_n;
   logic         trim_meta, trim_sync, trim_last;
   logic         start;
   logic         shift;
@@ -41,10 +42,19 @@ module nuncal_logic (
   logic [3:0]   write_index;
   logic [6:0]   write_word;
 
-  // TRIM synchroniser and edge register. They reset to 1, so a TRIM held high through a
-  // reset is not taken as a rising edge.
+  // Reset synchroniser. RST_N asserts at once but reaches every other flip-flop through these
+  // two registers, so none of them sees an asynchronous release. The logic then leaves reset on
+  // the third CLK rising edge after RST_N rises.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
+      {rst_meta_n, rst_sync_n} <= 2'b00;
+    else
+      {rst_meta_n, rst_sync_n} <= {1'b1, rst_meta_n};
+
+  // TRIM synchroniser and edge register. They reset to 1, so a TRIM held high through a
+  // reset is not taken as a rising edge.
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n)
       {trim_meta, trim_sync, trim_last} <= 3'b111;
     else
       {trim_meta, trim_sync, trim_last} <= {trim, trim_meta, trim_sync};
@@ -59,8 +69,8 @@ module nuncal_logic (
   );
 
   // Input register
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n)
       data_q <= '0;
     else
       data_q <= data;
@@ -75,7 +85,7 @@ module nuncal_logic (
 
   trim_table table_memory (
     .clk          (gated_clk),
-    .rst_n        (rst_n),
+    .rst_n        (rst_sync_n),
     .shift        (shift),
     .scan_in      (scan_in),
     .write_enable (write_enable),
@@ -87,7 +97,7 @@ module nuncal_logic (
 
   trim_engine engine (
     .clk          (gated_clk),
-    .rst_n        (rst_n),
+    .rst_n        (rst_sync_n),
     .start        (start),
     .cmp_out      (cmp_out),
     .table_words  (table_words),
@@ -104,8 +114,8 @@ module nuncal_logic (
   );
 
   // Output register
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
       msb_d <= '0;
       msb_t <= '0;
       lsb_d <= '0;

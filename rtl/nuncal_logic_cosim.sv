@@ -73,8 +73,9 @@ module nuncal_logic_cosim #(
   assign {out_high, out_low} = out_delayed;
 
   // Table preset for a reload run: +table_words+FILE names a file of 15 decimal words, word 1
-  // first, which are written into the table as RST_N rises. A file that can't be read loads
-  // nothing and prints an error line, and the bench compares the table line with its words.
+  // first, which are written into the table as the reset synchroniser releases it. A file that
+  // can't be read loads nothing and prints an error line, and the bench compares the table line
+  // with its words.
   string      words_file;
   logic [6:0] preset [1:15];
   bit         preset_valid = 1'b0;
@@ -109,7 +110,7 @@ module nuncal_logic_cosim #(
     if ($value$plusargs("table_words+%s", words_file))
       read_preset();
 
-  always @(posedge rst_n)
+  always @(posedge core.rst_sync_n)
     if (preset_valid)
       for (int k = 1; k <= 15; k++)
         core.table_memory.word[k] = preset[k];
@@ -121,7 +122,7 @@ module nuncal_logic_cosim #(
     table_reported = 1'b0;
 
   always @(posedge clk)
-    if (rst_n && !table_reported && data !== core.data_q) begin
+    if (core.rst_sync_n && !table_reported && data !== core.data_q) begin
       table_reported = 1'b1;
       $display("nuncal_table: sweep time_ps=%0d words %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                $time, core.table_memory.word[1], core.table_memory.word[2], core.table_memory.word[3],
