@@ -129,10 +129,12 @@ module model_top;
       end
     end
 
-    // reset at the trim clock
+    // Reset at the trim clock. The logic leaves reset on the third rising edge after RST_N
+    // rises, and a TRIM edge counts only if that edge still samples TRIM low, so every action
+    // below starts after it.
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
-    repeat (2) @(negedge clk);
+    repeat (3) @(negedge clk);
 
     if ($value$plusargs("words+%s", path))
       load_words(path);

@@ -30,7 +30,9 @@ def title(run, vdd, temp):
 
 
 def trim_deck(workdir, tstep):
-    trim_at = RESET_END + 2 * PERIOD
+    # The logic leaves reset on the third rising edge after RST_N (225 ns), and a TRIM edge
+    # counts only if that edge still samples TRIM low, so TRIM rises a cycle later.
+    trim_at = RESET_END + 3 * PERIOD
     stop = trim_at + TRIM_ALLOWANCE * PERIOD
     vdd, temp = TRIM_CONDITIONS
     control = f"""save v(trim_done) v(trim_fault)

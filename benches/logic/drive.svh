@@ -9,11 +9,17 @@
     cycles(2);
   endtask
 
-  task automatic pulse_reset();
+  // RST_N rises at a falling edge, and the next input change meets the given rising edge after it
+  task automatic release_reset(input int first_edge);
     rst_n = 1'b0;
     cycles(3);
     rst_n = 1'b1;
-    cycles(2);
+    cycles(first_edge - 1);
+  endtask
+
+  // The logic runs from the third rising edge after RST_N rises
+  task automatic pulse_reset();
+    release_reset(3);
   endtask
 
   // Scan streams: bit 104 goes first, so word k sits in bits 105-7k to 111-7k, MSB first

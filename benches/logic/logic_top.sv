@@ -275,7 +275,7 @@ module logic_top;
     #10 rst_n = 1'b0;
     cycles(2);
     #5 rst_n = 1'b1;
-    @(negedge clk);
+    cycles(2);
     check("cal_d", cal_d, 64);
     check_table("reset table", uniform_table(64));
 
@@ -298,6 +298,87 @@ module logic_top;
     trim = 1'b0;
     cycles(4);
     trim_case("trim after reset", 1'b0);
+  endtask
+
+  // Rising CLK edges since RST_N rose
+  int edges_after_release = 0;
+
+  always @(posedge clk)
+    edges_after_release = rst_n === 1'b1 ? edges_after_release + 1 : 0;
+
+  // A table loaded by scan straight after reset. The logic leaves reset on the third rising
+  // edge, so a scan whose first bit meets the second edge shifts 104 times: word 1's MSB keeps
+  // the reset table's last bit (0), every other bit lands in place, and SCAN_OUT gives word 1's
+  // MSB twice. Word 1 has its top two bits set, so one bit lost more or less shows.
+  task automatic scan_after_reset(input int first_edge);
+    logic [104:0] words, reset_words, out;
+    begin_case($sformatf("scan from edge %0d after reset", first_edge));
+    seed = 300 + first_edge;
+    data = '0;
+    words = random_stream();
+    set_word(words, 1, 7'b1101011);
+    reset_words = uniform_table(64);
+    release_reset(first_edge);
+    shift_chain(words, out);
+    if (first_edge == 2) begin
+      check_true($sformatf("reset table out as %h", out), out === {reset_words[104], reset_words[104:1]});
+      check_table("loaded", {reset_words[0], words[103:0]});
+    end else begin
+      check_true($sformatf("reset table out as %h", out), out === reset_words);
+      check_table("loaded", words);
+    end
+    end_case();
+  endtask
+
+  // TRIM first sampled high at the second or third rising edge after RST_N rises. The TRIM
+  // synchroniser resets to 1 and runs from the third edge, so it never sees TRIM low and the
+  // edge is absorbed: no trim, and every output keeps its reset value.
+  task automatic trim_absorbed(input int first_edge);
+    int trims, moved;
+    begin_case($sformatf("TRIM from edge %0d after reset", first_edge));
+    data = '0;
+    release_reset(first_edge);
+    trim = 1'b1;
+    trims = 0;
+    moved = 0;
+    for (int i = 0; i < 100; i++) begin
+      @(negedge clk);
+      trims += cmp_en !== 1'b0;
+      moved += outputs !== {15'd0, 15'd0, 6'd0, 1'b0, 7'd64, 7'd0, 4'd0, 1'b1};
+    end
+    check("cycles in trim", trims, 0);
+    check("cycles with an output off its reset value", moved, 0);
+    trim = 1'b0;
+    cycles(2);
+    check_table("table", uniform_table(64));
+    end_case();
+  endtask
+
+  // TRIM low at the third rising edge and high from the fourth: the earliest trim after reset.
+  // The synchroniser takes two edges and the output register one more, so cmp_en rises on the
+  // sixth edge.
+  task automatic trim_after_reset();
+    int start_edge;
+    begin_case("TRIM from edge 4 after reset");
+    data = '0;
+    random_array(71, 0.1, 8.0);
+    load_array();
+    reference_codes();
+    reference_words();
+    check("reference fault", expected_fault, 0);
+    release_reset(4);
+    start_edge = -1;
+    fork
+      begin
+        wait (cmp_en === 1'b1);
+        start_edge = edges_after_release;
+      end
+    join_none
+    run_trim();
+    disable fork;
+    check("edge after RST_N at which cmp_en rises", start_edge, 6);
+    check_trim();
+    end_case();
   endtask
 
   // Scan pulses with random data all through a trim, then SCAN_EN held from before TRIM rises
@@ -499,6 +580,11 @@ module logic_top;
 
     reset_in_trim();
     scan_in_trim();
+    scan_after_reset(2);
+    scan_after_reset(3);
+    trim_absorbed(2);
+    trim_absorbed(3);
+    trim_after_reset();
     reload();
     zero_word();
     scan_gap();

@@ -70,6 +70,8 @@
     repeat (count) @(negedge clk);
   endtask
 
+  // The next input change after this meets the third rising edge after RST_N rises, the first
+  // on which the logic runs
   task automatic reset_dut();
     @(negedge clk);
     rst_n = 1'b0;

@@ -149,7 +149,7 @@ failed stands in `signoff/pending`.
 | IREF | in | 62.5 uA sunk by the macro, present at least 20 us before TRIM rises |
 | OUTP, OUTN | out | current outputs, each 100 ohm to VDDA with 2 pF |
 | CLK | in | 250 MHz in normal mode, 20 MHz during a trim |
-| RST_N | in | asynchronous reset; the table resets to word 64 |
+| RST_N | in | asynchronous reset, released on the third CLK rising edge after it rises; the table resets to word 64 |
 | DATA[9:0] | in | offset binary, registered on CLK rising |
 | TRIM | in | a rising edge after reset starts a trim; held high through a reset it starts nothing |
 | TRIM_DONE, TRIM_FAULT | out | trim finished; a word or a search saturated, or unit 1 moved |

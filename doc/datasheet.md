@@ -16,7 +16,7 @@ end-point INL stays within 1 LSB.
 | IREF | in | 62.5 uA sunk by the macro |
 | OUTP, OUTN | out | current outputs, each into 100 ohm to VDDA with 2 pF |
 | CLK | in | 250 MHz in normal mode, 20 MHz during a trim |
-| RST_N | in | asynchronous reset, low active; the table resets to word 64 (no correction) |
+| RST_N | in | asynchronous reset, low active, released on the third CLK rising edge after it rises; the table resets to word 64 (no correction) |
 | DATA[9:0] | in | offset binary, registered on CLK rising |
 | TRIM | in | synchronised; a rising edge after reset starts a trim |
 | TRIM_DONE, TRIM_FAULT | out | trim finished; trim result not usable |
@@ -128,6 +128,11 @@ or when unit 1, searched again at the end of the trim, moved by more than 2 word
 still settling, or the supply moved). TRIM held high through a reset starts nothing, because its
 synchroniser resets to 1, so only a fresh rising edge starts a trim. SCAN_EN is ignored while a
 trim runs.
+
+RST_N is released through a two-register synchroniser, so the logic leaves reset on the third
+rising CLK edge after RST_N rises. SCAN_EN may be high from that edge on. A scan that starts
+on the second edge loses its first bit, and word 1 then comes up wrong with no flag. A TRIM rise
+counts only if the third edge still samples TRIM low, which step 4 gives.
 
 The trim takes 143 cycles from the TRIM edge to TRIM_DONE: two start cycles, the chopped search
 of unit 1, fifteen searches of 7 cycles, the repeat of unit 1, and the arithmetic and word

@@ -391,11 +391,13 @@ every trim checks that no reference decision lies within 1e-6 I_u of a tie.
 | reload | a trimmed table read out, every code at 250 MHz, a reset, the table shifted back in and every code again | the table reads 64 after the reset, held words as trimmed, and every level within 1e-6 LSB of the trimmed sweep |
 | scan word 0 | word 5 loaded as 0 by scan, beside words of 90 and 20 | the word is stored and read back as 0, cal_d is 0 at count 5, which puts the output 16 LSB under the level with word 64, and TRIM_FAULT stays low, because the table takes any seven bits and only the trim clamps to 1 to 127 |
 | scan gap | SCAN_EN low for four cycles inside word 6 with SCAN_IN toggling, and short SCAN_EN pulses inside the low and the high clock phase of each gap cycle | the chain holds through the gap and takes no bit, so 105 enabled edges load the stream exactly and shift the old table out exactly |
+| scan after reset | a random stream with word 1 of 107, shifted in from the second or from the third rising edge after RST_N rises | from the third edge the reset table comes out and the stream loads exactly. From the second the chain shifts 104 times, so word 1's MSB keeps the reset table's last bit (0), every other bit lands in place, and SCAN_OUT gives word 1's MSB twice |
+| TRIM after reset | TRIM first high at the second, the third or the fourth rising edge after RST_N rises | at the second and the third edge no trim starts and every output keeps its reset value for 100 cycles, with the table still at 64. From the fourth, cmp_en rises on the sixth edge and the trim matches the reference |
 
 `signoff sim signoff/nuncal.toml logic --corner tt` printed failures = 0 and
-unknown_outputs = 0 after 11264 checks, in 20 s of CPU. The planted fault
-decoder_word_index, which indexes the table with the thermometer count instead of count - 1,
-gave failures = 5438 in the cases normal codes, reload and scan word 0, and
+unknown_outputs = 0 after 11368 checks, in 25 s of CPU. The planted fault
+decoder_word_index, which pairs each term of the word select with the table slot of the count
+above it, gave failures = 5438 in the cases normal codes, reload and scan word 0, and
 unknown_outputs = 7, because count 15 then reads past the table.
 
 ## Model
