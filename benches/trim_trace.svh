@@ -9,18 +9,18 @@
       cycles = cycles + 1;
     end
 
-    if (core.engine.search_end)
+    if (core.engine.code_ready)
       $display("nuncal_trim: search unit=%0d chop=%0d code=%0d",
-               core.engine.search_unit, core.engine.chop, core.engine.result);
+               core.engine.code_unit, core.engine.code_search == 0, core.engine.code);
 
-    if (core.engine.word_step && core.engine.word_index == 1)
+    if (core.engine.read_active && core.engine.pointer[0])
       $display("nuncal_trim: offset_x2=%0d sum=%0d mean_x15=%0d carry_x30=%0d",
                core.engine.offset_x2, core.engine.code_sum, core.engine.code_sum,
                core.engine.carry_x30);
 
-    if (core.engine.word_step)
+    if (core.engine.sum_ready)
       $display("nuncal_trim: word k=%0d value=%0d clamped=%0d",
-               core.engine.word_index, core.engine.word_value, core.engine.word_clamped);
+               core.engine.sum_index, core.engine.word_value, core.engine.word_clamped);
 
     if (core.engine.done_next && !core.trim_done)
       $display("nuncal_trim: done time_ps=%0d cycles=%0d fault=%0d",

@@ -35,7 +35,7 @@ module nuncal_logic (
   logic         busy;
   logic         drive_next;
   logic [14:0]  select_next;
-  logic [6:0]   cal_next;
+  logic [6:0]   cal_high, cal_low;
   logic         chop_next;
   logic         write_enable;
   logic [3:0]   write_index;
@@ -94,7 +94,8 @@ module nuncal_logic (
     .busy         (busy),
     .drive_next   (drive_next),
     .select_next  (select_next),
-    .cal_next     (cal_next),
+    .cal_high     (cal_high),
+    .cal_low      (cal_low),
     .chop_next    (chop_next),
     .write_enable (write_enable),
     .write_index  (write_index),
@@ -115,12 +116,14 @@ module nuncal_logic (
       cmp_en <= 1'b0;
       cmp_chop <= 1'b0;
     end else if (drive_next) begin
+      // cmp_out arrives half a cycle late, so it only picks one of the two trials. cal_d
+      // stays 0, because t overrides d in the switch cell.
       msb_d <= '0;
       msb_t <= select_next;
       lsb_d <= '0;
       lsb_t <= 1'b1;
-      cal_d <= cal_next;
-      cal_t <= cal_next;
+      cal_d <= '0;
+      cal_t <= cmp_out ? cal_high : cal_low;
       cmp_en <= 1'b1;
       cmp_chop <= chop_next;
     end else begin

@@ -57,8 +57,9 @@
       if ($isunknown(outputs))
         miss($sformatf("unknown output bits %b", outputs));
       else if (rst_n === 1'b1 && cmp_en) begin
-        if (lsb_t !== 1'b1 || lsb_d !== '0 || msb_d !== '0 || cal_t !== cal_d || $countones(msb_t) > 1
-            || (msb_t != '0) != (cal_d != '0) || (cmp_chop && msb_t !== 15'd1))
+        // t overrides d in the switch cell, so cal_d stays 0 and cal_t carries the trial
+        if (lsb_t !== 1'b1 || lsb_d !== '0 || msb_d !== '0 || cal_d !== '0
+            || $countones(msb_t) != (cal_t != '0 ? 1 : 0) || (cmp_chop && msb_t !== 15'd1))
           miss("trim drive rule broken");
       end else if (rst_n === 1'b1) begin
         if (msb_t !== '0 || cal_t !== '0 || lsb_t !== 1'b0 || cmp_chop !== 1'b0)

@@ -67,14 +67,15 @@
       check($sformatf("%s word %0d", what, k), word_of(stream, k), word_of(expected, k));
   endtask
 
-  // Search codes at the edge that ends each search, as the trim trace reads them
+  // Search codes as the engine registers them, one edge after each search, as the trim trace
+  // reads them
   int searches_seen = 0;
   int seen_code [0:16];
 
   always @(posedge clk)
-    if (core.engine.search_end === 1'b1) begin
+    if (core.engine.code_ready === 1'b1) begin
       if (searches_seen <= 16)
-        seen_code[searches_seen] = core.engine.result;
+        seen_code[searches_seen] = core.engine.code;
       searches_seen++;
     end
 

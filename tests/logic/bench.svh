@@ -46,7 +46,6 @@
     .cmp_chop (cmp_chop),
     .msb_t    (msb_t),
     .lsb_t    (lsb_t),
-    .cal_d    (cal_d),
     .cal_t    (cal_t),
     .cmp_out  (cmp_out)
   );
@@ -79,7 +78,7 @@
   endtask
 
   // Trim monitor, sampled mid-cycle. It counts cycles from cmp_en rising to trim_done rising
-  // and records every search code from the engine at the edge that ends the search.
+  // and records every search code as the engine registers it, one edge after the search ends.
   int trim_cycles = -1;
   int cycle_counter = 0;
   logic counting = 1'b0;
@@ -104,18 +103,19 @@
   end
 
   always @(posedge clk)
-    if (dut.engine.search_end === 1'b1) begin
+    if (dut.engine.code_ready === 1'b1) begin
       if (searches_seen <= 16)
-        seen_code[searches_seen] = dut.engine.result;
+        seen_code[searches_seen] = dut.engine.code;
       searches_seen++;
     end
 
-  // Drive rules in both modes
+  // Drive rules in both modes. In trim, t overrides d in the switch cell, so cal_d stays 0,
+  // cal_t carries the trial, and one unit is under test while a trial is on.
   always @(negedge clk)
     if (rst_n === 1'b1) begin
       if (cmp_en === 1'b1) begin
-        if (lsb_t !== 1'b1 || lsb_d !== '0 || msb_d !== '0 || cal_t !== cal_d
-            || $countones(msb_t) > 1 || (msb_t != '0) !== (cal_d != '0)
+        if (lsb_t !== 1'b1 || lsb_d !== '0 || msb_d !== '0 || cal_d !== '0
+            || $countones(msb_t) !== (cal_t != '0 ? 1 : 0)
             || (cmp_chop === 1'b1 && msb_t !== 15'd1))
           mode_errors++;
       end else if (cmp_en === 1'b0) begin
@@ -251,7 +251,7 @@
     read_table();
     for (int k = 1; k <= 15; k++)
       check($sformatf("%s word %0d", name, k), table_read[k], expected_word[k]);
-    check({name, " trim cycles"}, trim_cycles, 140);
+    check({name, " trim cycles"}, trim_cycles, 142);
     check({name, " trim_done"}, trim_done, 1);
     check({name, " trim_fault"}, trim_fault, expected_fault);
     check({name, " drive rules"}, mode_errors, 0);

@@ -5,7 +5,6 @@ module comparator_standin (
   input  logic        cmp_chop,
   input  logic [14:0] msb_t,
   input  logic        lsb_t,
-  input  logic [6:0]  cal_d,
   input  logic [6:0]  cal_t,
   output logic        cmp_out
 );
@@ -30,14 +29,15 @@ module comparator_standin (
   end
 
   // Decision at the falling edge. The plus node sits above the minus node when TRIMP carries
-  // less current than TRIMN, and chopping crosses the inputs but not the offset.
+  // less current than TRIMN, and chopping crosses the inputs but not the offset. As in the
+  // switch cell, t alone steers a source onto its trim node, whatever d says.
   always @(negedge clk) begin
     trimp_current = 0.0;
     for (int i = 1; i <= 15; i++)
       if (msb_t[i - 1])
         trimp_current += unit_current[i];
     for (int j = 0; j < 7; j++)
-      if (cal_t[j] && cal_d[j])
+      if (cal_t[j])
         trimp_current += 0.25 * (1 << j);
     trimn_current = lsb_t ? reference_current + pedestal_current : 0.0;
 

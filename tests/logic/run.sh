@@ -74,7 +74,7 @@ for bench in "$here"/test_*.sv; do
     expect 2 '^nuncal_trim: search unit=1 chop=0 code=[0-9]+$' "$log"
     expect 1 '^nuncal_trim: offset_x2=-?[0-9]+ sum=[0-9]+ mean_x15=[0-9]+ carry_x30=-?[0-9]+$' "$log"
     expect 15 '^nuncal_trim: word k=([1-9]|1[0-5]) value=[0-9]+ clamped=[01]$' "$log"
-    expect 1 '^nuncal_trim: done time_ps=[0-9]+ cycles=140 fault=0$' "$log"
+    expect 1 '^nuncal_trim: done time_ps=[0-9]+ cycles=142 fault=0$' "$log"
     expect 1 '^nuncal_table: sweep time_ps=[0-9]+ words( 64){15}$' "$log"
     trace_verdict "$name trace"
   fi

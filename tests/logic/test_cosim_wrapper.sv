@@ -40,7 +40,6 @@ module test_cosim_wrapper;
     .cmp_chop (cmp_chop),
     .msb_t    (msb_t),
     .lsb_t    (lsb_t),
-    .cal_d    (cal_d),
     .cal_t    (cal_t),
     .cmp_out  (cmp_out)
   );

@@ -129,7 +129,7 @@ still settling, or the supply moved). TRIM held high through a reset starts noth
 synchroniser resets to 1, so only a fresh rising edge starts a trim. SCAN_EN is ignored while a
 trim runs.
 
-The trim takes 143 cycles from the TRIM edge to TRIM_DONE: two start cycles, the chopped search
+The trim takes 145 cycles from the TRIM edge to TRIM_DONE: two start cycles, the chopped search
 of unit 1, fifteen searches of 7 cycles, the repeat of unit 1, and the arithmetic and word
 writes. Each search is a 7-step successive approximation on the calDAC against the LSB array,
 its dummy and a 16 I_u pedestal.

@@ -129,6 +129,30 @@ round alternately), with DNL 0.20 LSB after trim against 0.07 before (`signoff s
 signoff/nuncal.toml linearity --corner tt --samples 0`, schematic). That is the word
 quantisation of 0.25 LSB.
 
+**The word step and the trim drive were too deep for a 4 ns clock.** The word step read its
+table word through a 105-bit variable part-select, then added, rounded, clamped and wrote the
+word back in one cycle, and the drive into the output register came from the engine's next
+state (Logic flow, below). The word step is now three registered stages that overlap. R picks
+word k with a one-hot pointer (an AND-OR over the 15 words) and registers its term
+2 c_k - (127 + c_1 - c1x) in half words. A adds the term to the accumulator. W rounds half away
+from zero, adds 64, clamps to 1 to 127, writes word k two cycles after R read it and sets
+TRIM_FAULT on a clamp. The arithmetic is the same as before, so the words do not change. The
+drive for the next cycle is worked out from the registered phase and counters, with both
+trials (bit kept and bit dropped) ready before cmp_out arrives half a cycle late, so the
+decision is a single 2:1 select in front of cal_t and of the engine's trial register. The last
+decision of a search goes into a registered code in the same way, and the code is parked in the
+table, checked for 0 and 127 and compared with unit 1 one cycle later. cal_d stays 0 in trim,
+because t overrides d in the switch cell (the model's switch rule does the same). The trim
+takes two cycles more, 142 from cmp_en rising to TRIM_DONE and 145 from the TRIM edge.
+
+Yosys folded the late decision back into the trial logic, which left five gates after cmp_out,
+until the two candidate trials were marked `keep`. With them, a generic synthesis (`yosys -p
+"read_slang rtl/*.sv; synth -top nuncal_logic; ltp -noff; stat"`) gives a longest path of 23
+gate levels, the accumulator's add, against 58 before (from the engine's count through the
+word select into the table), and 2,095 cells against 2,500. cmp_out now passes one gate before
+a register, against 17 before. The pipeline and the one-hot pointers add 75 registers (293
+against 218), all behind the clock gate.
+
 ## Reload
 
 The reload bench (benches/reload.py) trims at 1.2 V and 27 C on the tt process, then loads the
