@@ -134,7 +134,7 @@ rising CLK edge after RST_N rises. SCAN_EN may be high from that edge on. A scan
 on the second edge loses its first bit, and word 1 then comes up wrong with no flag. A TRIM rise
 counts only if the third edge still samples TRIM low, which step 4 gives.
 
-The trim takes 143 cycles from the TRIM edge to TRIM_DONE: two start cycles, the chopped search
+The trim takes 145 cycles from the TRIM edge to TRIM_DONE: two start cycles, the chopped search
 of unit 1, fifteen searches of 7 cycles, the repeat of unit 1, and the arithmetic and word
 writes. Each search is a 7-step successive approximation on the calDAC against the LSB array,
 its dummy and a 16 I_u pedestal.
