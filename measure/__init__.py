@@ -1,5 +1,5 @@
 """Measurements that turn Nuncal bench output into sign-off figures."""
 
-from measure import figures, linearity, readers, settling, spectrum, units
+from measure import figures, latch_timing, linearity, readers, settling, spectrum, units
 
-__all__ = ["figures", "linearity", "readers", "settling", "spectrum", "units"]
+__all__ = ["figures", "latch_timing", "linearity", "readers", "settling", "spectrum", "units"]
