@@ -4,8 +4,10 @@ Design review
 The plan was read against the specification before any circuit was drawn, by readers who had
 no part in it, and the faults they could show were fixed in the plan. A second reading of the
 plan added three more cases (R2). The first cut was then read as netlists and waveforms (FC),
-and the plan for the later parts once more (R3). This table keeps each case with its fix and
-the test or run that covers it. Runs are named as ``signoff sim signoff/nuncal.toml BENCH
+and the plan for the later parts once more (R3). The built brief was read as a customer and a
+designer would read it (RB), and the plan for the logic timing and the switch row once more
+(R4); the RB and R4 rows below are those that the logic timing work covers. This table keeps
+each case with its fix and the test or run that covers it. Runs are named as ``signoff sim signoff/nuncal.toml BENCH
 --corner C``; figures of the FC and R3 rows are on the extracted array with the other blocks
 as schematics, those above them on the schematic.
 
@@ -183,3 +185,98 @@ as schematics, those above them on the schematic.
      - The reload's later runs take the table through the cosimulation wrapper, and the
        reload bench has its own ``minutes``.
      - reload bench; the CPU table in the design notes
+   * - RB-1
+     - high
+     - slack_slow was -2.6 ns: the trim engine's word step read a table word through a 105-bit
+       variable part-select, then added, rounded, clamped and wrote it back in one cycle, and
+       the drive came from the engine's next state. Nothing holds a trim at 20 MHz, so the
+       paths are real.
+     - The word step is three registered stages (a one-hot pointer selects the word and its
+       term is registered, the accumulator adds it, the word is rounded, clamped and written
+       two cycles later). The drive comes from registered state, with both trials ready so
+       that cmp_out is the last 2:1 select. cal_d is 0 in trim. The trim takes 145 cycles from
+       the TRIM edge.
+     - flow rows ``slack_slow`` and ``slack_fast``; ``trim_cycles`` at every corner and seed;
+       the logic tests and the logic bench against the real-number reference (words and
+       faults bit-exact with the earlier engine on 6000 trims, a comparison run outside the
+       project)
+   * - RB-2
+     - high
+     - The normal-mode word select (data_q to cal_d) missed 4 ns by 0.17 ns at the slow corner,
+       on every sample at 250 MHz.
+     - One-hot AND-OR of the words from the thermometer bits, a term of its own for count 0
+       that gives 64, msb[15] read as 0; latency unchanged. The decoder's generic gates went
+       from 658 to 241. The decoder fault is planted again on the new select (each term takes
+       the slot of the count above it).
+     - ``slack_slow`` (the path at +1.33 ns in the flow run of the design notes); logic bench
+       on every code; fault ``decoder_word_index``
+   * - RB-3
+     - high
+     - slack_fast was -0.007 ns: the data outputs had to hold 0.6 ns after the CLK pin edge, a
+       slow-corner estimate charged against fast logic, and no bench measured it.
+     - The interface bench on transistors at each corner (clock buffer, both trunks loaded by
+       all 28 cells, one cell of each class). The SDC takes the fast bench's hold and setup
+       (0.15 ns, -0.05 ns) at the fast Liberty corner and the worst of the three (0.25 ns,
+       -0.05 ns) at the slow one; rows of our own hold the bench to them. The drivers stay
+       single latches, because the routed logic keeps more than 0.1 ns at their inputs.
+     - rows ``interface_hold_fast``, ``interface_hold``, ``interface_setup_fast``,
+       ``interface_setup``; flow rows ``slack_fast`` and ``driver_slack`` (at least 0.1 ns)
+   * - RB-4
+     - high
+     - RST_N was released straight into about 200 registers with no synchroniser.
+     - Asynchronous assertion and release through two registers; every other register takes
+       the synchronised reset; the SDC bounds RST_N like TRIM, and the reading and the flow
+       after the tree time recovery and removal.
+     - flow rows; logic bench cases for scan and TRIM at the second, third and fourth edge after
+       RST_N rises, and a reload by scan straight after reset; tests of the benches' TRIM
+       timing (tests/test_trim_after_reset.py)
+   * - RB-5
+     - medium
+     - cmp_out moves after CLK falls, but the SDC launched it from the rising edge.
+     - A half-cycle path from the falling edge at the CLK pin, 1.2 ns late. The 1.2 ns is an
+       allowance for the strobe, the decision and the SR latch, not a measured delay. cmp_out
+       passes one gate before a register.
+     - ``slack_slow`` (cmp_out to the engine at +1.12 ns in the flow run of the design notes)
+   * - RB-6
+     - medium
+     - sfdr_ideal_dbc was taken from the raw codes, while the circuit's SFDR comes from period
+       averages through the output pole and the switching delay, which take 3.7 dB off the
+       ideal record's largest spur.
+     - The ideal codes are read through the record's own share of the previous code in each
+       average, fitted to the circuit's samples by least squares.
+     - tone figure ``sfdr_ideal_dbc``; tests of ``measure.spectrum.ideal_through_output`` and of
+       the tone post script
+   * - R4-2
+     - high
+     - A master-slave driver that captures on the falling edge would ignore every trial of the
+       trim, which holds CKD low.
+     - Not needed: the interface bench and the routed logic leave more than 0.1 ns of hold and
+       setup at the drivers' inputs, so the drivers stay single latches, transparent in trim.
+     - row ``driver_slack``; the cosimulated trim of every linearity run
+   * - R4-3
+     - high
+     - The one-hot decoder as first written selected nothing at count 0 and read a missing
+       msb[15] at count 15.
+     - Count 0 has its own term that gives 64, and msb[15] reads 0. The decoder fault is
+       planted again on the new select.
+     - logic bench on every code (codes 0 to 63 give 64, 960 to 1023 word 15); reset test with
+       no unknown output; fault ``decoder_word_index``
+   * - R4-4
+     - high
+     - With the synchroniser the logic leaves reset on the third CLK edge after RST_N rises, so
+       an earlier scan or TRIM edge is lost.
+     - The datasheet gives the third rising edge: SCAN_EN may be high at it, and TRIM must still
+       be low at it and rise later. A scan from the second edge loses one bit, so word 1's
+       leading bits are wrong and the others land in place (not every word, as first thought).
+       A TRIM already high at the third edge is absorbed.
+     - logic bench cases: scan from the second and the third edge, TRIM first high at the
+       second, third and fourth edge, a table reloaded by scan straight after reset
+   * - R4-5
+     - medium
+     - The interface figures would stay on the schematic once the switch row is drawn, and the
+       SPICE and Liberty corners differ in temperature.
+     - The SDC takes the fast bench's figures at the fast Liberty corner and the worst of the
+       three at the slow one (the reading sets NUNCAL_CORNER). The bench runs on the schematic
+       switch cells and clock buffer until the switch row is drawn, and moves onto the
+       extracted row with it.
+     - interface rows; flow rows

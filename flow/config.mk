@@ -24,9 +24,9 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
-# Setup repair on the worst 5% of the failing endpoints, without the last-gasp pass: the trim
-# engine's paths miss 4 ns by about 2.5 ns whatever the repair does, and full repair only
-# buffered them, which slowed every later step.
+# Setup repair on the worst 5% of the failing endpoints, without the last-gasp pass. These were
+# set while the trim engine missed 4 ns by 2.5 ns, where full repair only buffered its paths;
+# the pipelined logic leaves the repair little to do, and they keep the run short.
 export TNS_END_PERCENT = 5
 export SKIP_LAST_GASP  = 1
 

@@ -4,6 +4,9 @@
 # stage, so run.sh passes the SDC as NUNCAL_SDC.
 set ::clock_tree_built 1
 source $::env(NUNCAL_SDC)
+# The reset synchroniser's output clears every other register, so its recovery and removal
+# are repaired with the rest, as the bench's reading times them
+sta::set_recovery_removal_checks_enabled 1
 estimate_parasitics -placement
 repair_timing_helper
 detailed_placement

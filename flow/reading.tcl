@@ -95,6 +95,21 @@ proc nuncal_timing {} {
   # setup holds recovery and clock-gating setup; hold holds removal and clock-gating hold
   puts "NUNCAL setup_ns [nuncal_slack max]"
   puts "NUNCAL hold_ns [nuncal_slack min]"
+  report_checks -path_delay min_max -to [get_ports {msb_d[*] lsb_d[*] cal_d[*]}] -format full_clock_expanded -digits 3
+  puts "NUNCAL driver_setup_ns [nuncal_driver_slack slack_max]"
+  puts "NUNCAL driver_hold_ns [nuncal_driver_slack slack_min]"
+}
+
+# Worst slack at the switch drivers' inputs (the data outputs)
+proc nuncal_driver_slack {property} {
+  set worst ""
+  foreach port [get_ports {msb_d[*] lsb_d[*] cal_d[*]}] {
+    set slack [get_property $port $property]
+    if {![string is double -strict $slack]} { nuncal_fail "[get_full_name $port] has no $property ($slack)" }
+    if {$worst eq "" || $slack < $worst} { set worst $slack }
+  }
+  if {$worst eq ""} { nuncal_fail "no data output" }
+  return [format %.4f $worst]
 }
 
 # Registers behind the clock gate: the sinks reached from its output through the tree's buffers

@@ -121,20 +121,23 @@ EOF
 
 export NUNCAL_LIB NUNCAL_SPEF
 declare -A slack
+drivers=()
 for corner in slow fast; do
   case $corner in
     slow) NUNCAL_LIB=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
     fast) NUNCAL_LIB=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
   esac
-  NUNCAL_SPEF=$reading/$corner.spef session timing "$reading/timing_$corner.log"
-  found=$(readout tagged "$reading/timing_$corner.log" setup_ns hold_ns)
-  read -r setup hold <<< "$found"
+  NUNCAL_CORNER=$corner NUNCAL_SPEF=$reading/$corner.spef session timing "$reading/timing_$corner.log"
+  found=$(readout tagged "$reading/timing_$corner.log" setup_ns hold_ns driver_setup_ns driver_hold_ns)
+  read -r setup hold driver_setup driver_hold <<< "$found"
   slack[$corner]=$(python3 -c "print(round(min($setup, $hold), 4))")
-  say "$corner corner: setup slack $setup ns, hold slack $hold ns"
+  drivers+=("$driver_setup" "$driver_hold")
+  say "$corner corner: setup slack $setup ns, hold slack $hold ns; at the drivers $driver_setup and $driver_hold ns"
 done
+driver_slack=$(IFS=,; python3 -c "print(round(min(${drivers[*]}), 4))")
 
 # Power in normal mode: DATA at random (0.5 transitions per bit and cycle), the gate closed
-NUNCAL_LIB=$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib NUNCAL_SPEF=$reading/typical.spef \
+NUNCAL_CORNER=typical NUNCAL_LIB=$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib NUNCAL_SPEF=$reading/typical.spef \
   NUNCAL_ACTIVITY=0.5 NUNCAL_POWER_JSON=$reading/power.json session power "$reading/power.log"
 held=$(readout tagged "$reading/power.log" held_registers)
 power=$(readout power_mw "$reading/power.json")
@@ -155,5 +158,6 @@ say "$(tr '\n' ';' < "$out/summary.txt")"
 
 echo "slack_slow_ns = ${slack[slow]}"
 echo "slack_fast_ns = ${slack[fast]}"
+echo "driver_slack_ns = $driver_slack"
 echo "route_violations = $violations"
 echo "power_mw = $(python3 -c "print(round($power, 4))")"

@@ -8,9 +8,9 @@
 * Equal thresholds at half VDDD: a band between them makes X pulses that Icarus takes as
 * clock edges. 40 ps stands for the input buffers ahead of the flip-flops. The clock bridge
 * carries the logic's clock-to-output delay, which ngspice handles better here than inside
-* Icarus. It is 0.6 ns, the hold the logic must give its data outputs: the driver latches
-* close some 0.45 ns after CLK rises at the slow corner, and data that arrived 0.2 ns after the
-* edge passed the small LSB cells early (the flow's SDC holds the logic to it).
+* Icarus. It is 0.6 ns, inside the window that the interface rows leave the data lines at every
+* corner (held 0.25 ns after the CLK edge, due 2.05 ns after it), as the routed logic's outputs
+* are. Data that arrived 0.2 ns after the edge passed the small LSB cells early at the slow corner.
 ACLKIN [CLK] [d_clk] nuncal_clock_in
 .model nuncal_clock_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=600p fall_delay=600p)
 AIN [RST_N TRIM SCAN_EN SCAN_IN CMP_OUT DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0] [d_rst_n d_trim d_scan_en d_scan_in d_cmp_out d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0] nuncal_logic_in

@@ -115,13 +115,13 @@ stores it; the system shifts it back in at every power-up.
 | 1 | Power VDDA and VDDD, RST_N low, CLK running at 20 MHz | supplies within 1.08 to 1.32 V |
 | 2 | Apply IREF | 62.5 uA sunk |
 | 3 | Wait | at least 20 us from IREF to TRIM, for the bias lines to settle |
-| 4 | RST_N high, TRIM low | TRIM low for at least 3 CLK cycles after RST_N rises |
+| 4 | RST_N high, TRIM low | TRIM still low at the third rising CLK edge after RST_N rises |
 | 5 | TRIM high and held | the trim starts 2 cycles later |
 | 6 | Wait for TRIM_DONE | within 160 CLK cycles of TRIM rising (8 us at 20 MHz) |
 | 7 | Read TRIM_FAULT | high: reject the part |
 | 8 | Scan out | SCAN_EN high, read SCAN_OUT before each of 105 rising CLK edges |
 | 9 | Store | 105 bits, 15 words of 7 bits, in the system's memory |
-| 10 | At every power-up | steps 1 to 4, then SCAN_EN high and 105 bits into SCAN_IN, then SCAN_EN low |
+| 10 | At every power-up | steps 1 to 4, then SCAN_EN high from the third rising CLK edge after RST_N rises, 105 bits into SCAN_IN, then SCAN_EN low |
 
 TRIM_FAULT is set when a word had to be clamped to 1 or 127, when a search ended at 0 or 127,
 or when unit 1, searched again at the end of the trim, moved by more than 2 words (the bias was

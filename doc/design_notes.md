@@ -539,108 +539,149 @@ kit's reference rules (IHP_rcx_patterns.rules) and the technology LEF's cut resi
 capacitance scaled by 1.12 at the slow corner and 0.88 at the fast one, one openroad session
 for each corner with only that corner's Liberty, the SDC read with the tree built, clocks
 propagated, on-chip variation, recovery, removal and clock-gating checks on. It prints
-slack_slow_ns, slack_fast_ns (each the worse of setup and hold), route_violations (the
-router's last count, which its DRC report must list entry by entry) and power_mw, and fails
-on any missing report or unread line (flow/reports.py, tests/test_flow_reports.py).
+slack_slow_ns, slack_fast_ns (each the worse of setup and hold), driver_slack_ns (the worst
+setup or hold slack at the data outputs msb_d, lsb_d and cal_d over both corners),
+route_violations (the router's last count, which its DRC report must list entry by entry) and
+power_mw, and fails on any missing report or unread line (flow/reports.py,
+tests/test_flow_reports.py).
 
-The flow bench in the CI run of commit e5c0e0c printed slack_slow_ns = -2.6148 (row slack_slow
-missed), slack_fast_ns = -0.007 (row slack_fast missed by the data outputs' hold, below),
-route_violations = 0 and power_mw = 3.3704 (rows route_violations and logic_power met), for
-3,606 cells of 44,560 um^2 in a core of 103,640 um^2 (die 128,350 um^2, 35% utilisation), in
-907 s of wall time and 19.4 CPU min. With the tone's 3.41 mW the total is 6.78 mW against the
-goal's 8 mW.
+The flow bench, run by hand with `signoff sim signoff/nuncal.toml flow` on the pipelined logic,
+printed slack_slow_ns = 0.1076, slack_fast_ns = 0.1042, driver_slack_ns = 0.2787,
+route_violations = 0 and power_mw = 1.8557, for 2,063 cells of 30,821 um^2 in a core of
+80,832 um^2 (die 102,916 um^2), in 398 s of wall time and 10.4 CPU min. Every row of the flow
+is met. Both worst slacks are holds: DATA into data_q at the slow corner, against the 0.1 ns
+early input budget, and the same path at the fast corner.
 
 ### Settings
 
-- CORNERS = slow fast with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, HOLD_SLACK_MARGIN and SETUP_SLACK_MARGIN 0.05 ns: the flow repairs both ends, as signoff's closing notes ask. The flow itself repairs the data outputs' hold to 0.7 ns from the CLK pin (below).
-- SDC (flow/constraint.sdc): clk at 4 ns; set_timing_derate 0.95 early and 1.05 late on every cell and net; port budgets from the mean clock arrival at the registers (signoff's sdc.tcl), inputs 1.2 ns late and 0.1 ns early, outputs due half a period after the edge because the switch drivers are latches that pass them at the falling edge, and the data outputs held 0.6 ns after the edge at the CLK pin, until the latches have closed; TRIM, which is asynchronous, one period from the pin and no hold check.
-- SKIP_CTS_REPAIR_TIMING = 1 with flow/post_cts.tcl (read the SDC again with the tree built, then repair and legalise): the port budgets follow the tree.
+- CORNERS = slow fast with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, HOLD_SLACK_MARGIN and SETUP_SLACK_MARGIN 0.05 ns: the flow repairs both ends, as signoff's closing notes ask. The flow itself asks the data outputs for 0.1 ns more hold than the SDC (NUNCAL_OUTPUT_HOLD_EXTRA), so that the reading keeps the 0.1 ns of the driver_slack row.
+- SDC (flow/constraint.sdc): clk at 4 ns; set_timing_derate 0.95 early and 1.05 late on every cell and net; DATA and SCAN_* budgets from the mean clock arrival at the registers (signoff's sdc.tcl), 1.2 ns late and 0.1 ns early; cmp_out launched from the falling edge at the CLK pin, 1.2 ns late, a half-cycle path; the data outputs timed at the CLK pin against the interface bench (Interface to the drivers, below), due 1.95 ns after the edge and held 0.15 ns at the fast corner and 0.25 ns at the slow one; the other outputs due half a period after the registers' edge; TRIM and RST_N, which are asynchronous, one period from the pin and no hold check.
+- The reading sessions set NUNCAL_CORNER, so the SDC takes the fast bench's figures at the fast Liberty corner and the worst of the three at the slow one. The flow itself, which repairs both corners at once, takes the fast hold and the worst setup.
+- SKIP_CTS_REPAIR_TIMING = 1 with flow/post_cts.tcl (read the SDC again with the tree built, turn on recovery and removal checks, then repair and legalise): the port budgets follow the tree, and the reset synchroniser's output is repaired as the reading times it.
 - flow/clock_gate.sv instantiates sg13g2_lgcp_1 with the ports of rtl/clock_gate.sv. The platform lists the cell as dont-use, which keeps the resizer from using it elsewhere but leaves an instance alone; run.sh fails unless the routed netlist holds exactly one sg13g2_lgcp_1 and none of the kit's latch cells.
 - SYNTH_HDL_FRONTEND = slang, the SystemVerilog reader built into Yosys.
-- SYNTH_ARGS empty: with -noabc (the machine note's choice for sky130hd adders) synthesis gave 2,988 cells and -1.37 ns at the floorplan, without it 2,810 cells and -1.27 ns. ABC_AREA = 1 gave 3,515 cells and -1.64 ns.
-- TNS_END_PERCENT = 5 and SKIP_LAST_GASP = 1: the failing trim-engine paths (below) cannot be repaired by the flow; full repair only buffered them and took 90 s at the tree and 150 s after global routing.
+- SYNTH_ARGS empty: with -noabc (the machine note's choice for sky130hd adders) synthesis of the earlier logic gave 2,988 cells and -1.37 ns at the floorplan, without it 2,810 cells and -1.27 ns. ABC_AREA = 1 gave 3,515 cells and -1.64 ns.
+- TNS_END_PERCENT = 5 and SKIP_LAST_GASP = 1: set while the trim engine missed by 2.5 ns, when full repair only buffered its paths and took 90 s at the tree and 150 s after global routing. The pipelined logic leaves little to repair.
 - CORE_UTILIZATION = 35, PLACE_DENSITY = 0.65, CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and _DETAIL_PLACEMENT = 2: two free sites beside each cell (and 35% utilisation rather than 45%) cut the router's first pass from 5.0 to 3.1 min.
 - MAKE_TRACKS (flow/make_tracks.tcl): 0.48 um across and 0.42 um up on Metal1 to Metal5, the cells' grid; with the platform's tracks pin access met 6,192 pins and many more patterns.
-- FASTROUTE_TCL (flow/fastroute.tcl): layer adjustment 0.7 on Metal2 to Metal5; the detailed route took 11 min at 0.3, 6 min at 0.5 and 5 min at 0.7, and at 0.8 the global route overflowed.
+- FASTROUTE_TCL (flow/fastroute.tcl): layer adjustment 0.6 on Metal2 to Metal5. On the earlier logic the detailed route took 11 min at 0.3, 6 min at 0.5 and 5 min at 0.7, and at 0.8 the global route overflowed. With the one-hot decoder the core is smaller, and 0.7 overflowed by two edges (GRT-0116, Metal4 and Metal5); at 0.6 the global route uses 27% of the capacity left.
 - CTS_CLUSTER_SIZE = 8 and CTS_BUF_DISTANCE = 100 (Liberty's fanout limit of 8 binds the tree), CTS_BUF_LIST = sg13g2_buf_4: left to itself the tree builder used sg13g2_buf_16 throughout, whose 85 buffers drew 1.5 mW of 4.4 mW; with sg13g2_buf_4 the tree draws 0.45 mW.
 - SKIP_REPORT_METRICS = 1: scan_en gates the clock ahead of the port budgets' reference register, where signoff's closing notes say the metric reports can hang; the bench reads its own figures.
 - FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2, no decap cells (rule M1.b). OR_SEED = 1, NUM_CORES = 2, TMPDIR = /tmp (ABC hangs under a long TMPDIR).
-- Power: the typical Liberty (1.2 V, 25 C) at 250 MHz on the routed layout with nominal parasitics; DATA toggles at random (0.5 transitions a bit and cycle, duty 0.5), RST_N is high, TRIM, SCAN_EN, SCAN_IN and CMP_OUT are still, and the gate is closed: its enable is held at 0, and the 153 registers behind it (table and trim engine, found from the gate's output through the tree) hold their outputs. The session fails unless the timer then sees no clock edges behind the gate. An estimate, without glitches.
+- Power: the typical Liberty (1.2 V, 25 C) at 250 MHz on the routed layout with nominal parasitics; DATA toggles at random (0.5 transitions a bit and cycle, duty 0.5), RST_N is high, TRIM, SCAN_EN, SCAN_IN and CMP_OUT are still, and the gate is closed: its enable is held at 0, and the registers behind it (table and trim engine, found from the gate's output through the tree) hold their outputs. The session fails unless the timer then sees no clock edges behind the gate. An estimate, without glitches.
+
+### Paths before and after
+
+Worst setup slack between register groups at the slow corner (1.08 V, 125 C, 5% derate). The
+first column is the CI run of commit e5c0e0c, before the changes below; the second is
+that run by hand. Groups are read from the start and end points' names with a one-off OpenSTA session
+on the run folder (find_timing_paths, one path an endpoint), outside the bench; a name such as
+msb_d to msb_d is the output register to its port.
+
+| From | To | Before (ns) | After (ns) | Runs at |
+|---|---|---|---|---|
+| engine | table_memory (word step) | -2.62 | +0.371 | trim |
+| engine | engine | -2.37 | +0.606 | trim |
+| table_memory | table_memory, engine (word select into the word step) | -2.24 | +0.755 | trim |
+| engine | cal_d, cal_t, cmp_chop, msb_t (next-state drive) | -0.98 to -0.32 | +0.749 to +1.835 | trim |
+| cmp_out | engine, cal_t (the decision, half a cycle) | not timed from the falling edge | +1.115 | trim |
+| data_q | cal_d (decoder's word select) | -0.17 | +1.333 | normal, 250 MHz |
+| msb_d, lsb_d, cal_d | their ports (into the drivers) | | +0.279 | both |
+
+At the fast corner the worst hold paths are DATA into data_q (0.104 ns, against the 0.1 ns
+early input budget) and the synchronisers' second stages (0.117 to 0.128 ns).
 
 ### Failures
 
-**The trim engine misses 4 ns at the slow corner, and the decoder misses it by a little.**
-The first run was 2.2 ns short after the clock tree, and every routed run has been 2.4 to
-2.8 ns short. Worst setup slack between register groups, slow corner, in the
-sign-off run:
+**The trim engine missed 4 ns at the slow corner, and the decoder missed it by a little.**
+Every routed run of the earlier logic was 2.4 to 2.8 ns short. The longest path ran from
+engine.count through the 15-way word select (`table_words[7*(word_index - 1) +: 7]`), the
+14-bit sums and rounding of the word step, the clamp and the table's write select: about 5.9 ns
+of logic at 1.08 V and 125 C. The drive paths started at the same state and went through
+phase_next and count_next. The normal-mode path from data_q through the decoder's word select
+to cal_d missed by 0.17 ns. Flow settings (synthesis options, ABC area script, repair depth,
+density) moved the worst slack by at most 0.4 ns, so the RTL was changed: the word step is
+three registered stages and the drive comes from registered state (Trim, above), and the
+decoder selects the word by a one-hot AND-OR of the thermometer bits, with a term of its own for
+count 0 that gives 64 and msb[15] read as 0, which took its generic gates from 658 to 241 and
+its depth from 17 to 9 levels. Nothing ties a trim to 20 MHz, so no timing mode excuses the
+engine. The table above gives the paths after the change.
 
-| From | To | Worst setup slack (ns) | Runs at |
-|---|---|---|---|
-| engine | table_memory (word step) | -2.62 | trim, 20 MHz |
-| engine | engine | -2.37 | trim |
-| table_memory | table_memory (word select into the word step) | -2.24 | trim |
-| engine | cal_d, cal_t, cmp_chop, msb_t (next-state drive) | -0.98, -0.87, -0.32, -0.40 | trim |
-| data_q | cal_d (decoder's word select) | -0.17 | normal, 250 MHz |
-| table_memory | cal_d | +0.23 | normal (the table holds) |
-| data_q | msb_d, lsb_d | +1.63, +3.31 | normal |
-
-The longest path runs from engine.count through the 15-way word select
-(`table_words[7*(word_index - 1) +: 7]`), the 14-bit sums and rounding of the word step, the
-clamp and the table's write select: about 5.9 ns of logic at 1.08 V and 125 C. The drive
-paths start at the same state and go through phase_next and count_next. The normal-mode path
-from data_q through the decoder's word select to cal_d met with 0.01 ns to spare in one run
-and missed by 0.17 ns in the sign-off run; the repair cannot see it, because the engine's
-path to the same registers is worse. Flow settings
-(synthesis options, ABC area script, repair depth, density) moved the worst slack by at
-most 0.4 ns. We made no RTL change; what would close it:
-- a register in the word step (for example on word_code or word_sum), writing each word one cycle later (one cycle more per trim if the step is pipelined, 15 if it takes two cycles a word, against a budget of 140 of 160);
-- cal_next, select_next and chop_next registered from the present phase rather than computed from phase_next;
-- the two variable part-selects `table_words[7*(k - 1) +: 7]` (decoder and engine) written as a 15-way case: the same function, but Yosys builds each as a barrel shifter (the decoder alone is 658 generic gates), which sets the normal-mode path to cal_d, much of the cell count and so the router's time;
-- or, without RTL, a second SDC mode for trim at its 20 MHz clock, with the engine's paths out of the 250 MHz mode: an exception whose truth (the engine runs only while busy, and trim runs at 20 MHz) the project would have to prove, and which leaves the decoder's 0.17 ns.
+**RST_N had no synchroniser.** The reset was documented as asynchronous but was released
+straight into about 200 registers, whose recovery would fail for a release near a CLK edge.
+Two registers now release it (rst_meta_n, rst_sync_n, both cleared by RST_N at once), every
+other register takes rst_sync_n, and the SDC bounds RST_N like TRIM. The logic leaves reset on
+the third rising CLK edge after RST_N rises. SCAN_EN may be high at that edge; TRIM must
+still be low there, because its synchroniser resets to 1 and first samples TRIM at that edge,
+so a TRIM that is already high is absorbed (logic bench cases in Logic bench, above).
 
 **The detailed router took 18 min.** With the cells' tracks and a layer adjustment of 0.3 but
-no padding at 45% utilisation, its first three passes each took about
-5 min on two threads (1,577, 894 and 911 violations, mostly Metal2 shorts and spacing between
-signal nets), and the whole run 24 min. Cell padding and a larger layer adjustment (above)
-brought the router to 5 min. Vias inside Metal1 pins (VIA_IN_PIN on Metal1) stopped pin
-access with DRT-0073.
+no padding at 45% utilisation, its first three passes each took about 5 min on two threads
+(1,577, 894 and 911 violations, mostly Metal2 shorts and spacing between signal nets), and the
+whole run 24 min. Cell padding and a larger layer adjustment (above) brought the router to
+5 min. Vias inside Metal1 pins (VIA_IN_PIN on Metal1) stopped pin access with DRT-0073.
 
 **The clock tree drew a third of the power.** With sg13g2_buf_16 throughout, the estimate was
-4.37 mW, of which 1.5 mW in the tree; sg13g2_buf_4 (CTS_BUF_LIST) brought it to 3.3 mW.
-What remains is the 65 registers that run at 250 MHz (about 16 uW each, 1.06 mW) and the
-decoder's logic with its fanout buffers (1.86 mW in all combinational cells).
+4.37 mW, of which 1.5 mW in the tree; sg13g2_buf_4 (CTS_BUF_LIST) brought it to 3.3 mW on the
+earlier logic. The one-hot decoder took the rest from 3.37 to 1.86 mW, because the decoder's
+barrel shifter and its fanout buffers had drawn most of the combinational power.
 
 **TRIM counted as an unconstrained endpoint.** set_max_delay from a port without an input
-delay left the synchroniser's input unclocked for check_setup; TRIM now has an input delay of
-0 as well, and the bound and the hold exception still decide its path.
+delay left the synchroniser's input unclocked for check_setup; TRIM (and now RST_N) has an
+input delay of 0 as well, and the bound and the hold exception still decide its path.
 
-**The data outputs' hold missed by 1 ps at the fast corner.** The SDC first asked the data
-outputs (msb_d, lsb_d, cal_d) to hold for 0.6 ns after the registers' mean clock arrival, the
-reference of the other port budgets. The flow buffered them to its 0.05 ns margin, and the
-bench's own reading, with the fast corner's capacitance at 0.88 of nominal, found msb_d[0]
-0.001 ns short (slack_fast_ns = -0.0005). A hold margin of 0.15 ns for every path then left the
-global route congested (GRT-0116). The drivers' latches see the edge at the CLK pin, which leads
-the registers' mean arrival by the tree's latency, so the hold now counts from the CLK pin, where
-the routed outputs already arrive 0.59 to 0.69 ns late at the fast corner. The margin is back at
-0.05 ns, and the flow alone asks for 0.1 ns more (run.sh sets NUNCAL_OUTPUT_HOLD_EXTRA for the
-flow, not for the reading). That run (`signoff sim signoff/nuncal.toml flow`) came out exactly
-as the run without the hold (same slacks, power and cells), and the reading found msb_d 0.007 ns
-short at the fast corner (slack_fast_ns = -0.007), so the flow's hold repair did not act on the
-output ports; we have not found why. The switch drivers' latches close earlier at the fast corner
-than the 0.45 ns of the slow one, so a hold counted per corner would likely pass, but we have no
-measured closing time at the fast corner to set it from. slack_fast stays open with that figure.
+**The data outputs' hold rested on a slow-corner figure.** The SDC asked the data outputs for
+0.6 ns of hold after the CLK pin edge at both Liberty corners, an estimate of the latches'
+closing at the slow SPICE corner, and the routed logic missed it by 7 ps at the fast corner,
+where the latches close far earlier (slack_fast_ns = -0.007 in the CI run of commit e5c0e0c).
+The interface bench now measures the closing at each corner (Interface to the drivers, below),
+the SDC takes 0.15 ns at the fast Liberty corner and 0.25 ns at the slow one, and the
+interface rows hold the bench to those numbers. Launch and latch still share an edge, so the
+data outputs' hold margin comes from the tree's latency and the registers' clock-to-output
+delay; the driver_slack row keeps 0.1 ns of it.
 
 ### Time
 
-The sign-off run took 665 s of wall time and 19.1 CPU min (user 17.8, system 1.3) on two
-cores: synthesis 17 s, floorplan 11 s, placement 33 s, clock tree 48 s, global route 94 s
-(pin access and repair), detailed route 374 s (four passes: 922, 126, 70 and 0 violations),
-fill, GDS and final report 20 s, and the bench's own extraction, timing and power sessions
-with make's own work the remaining minute. The run by hand on a nearly idle machine took
-616 s and 17.9 CPU min. That is over the 10 minutes that the flow was given, and the
-detailed route is more than half of it;
-its limit is the cell count: 3,606 cells, of which 1,227 are buffers, 1,015 of them put in
-by placement's repair of fanout (Liberty's limit of 8) and slew. The bench's `minutes` is 30.
+The run by hand took 398 s of wall time and 10.4 CPU min on two cores, against 907 s and
+19.4 CPU min for the earlier logic: the pipelined engine and the one-hot decoder left 2,063
+cells where there were 3,606. The detailed router took ten passes (462, 42 and 25
+violations, one for six passes, then none). The bench's `minutes` is 30.
+
+## Interface to the drivers
+
+The logic launches msb_d, lsb_d and cal_d on the CLK rising edge that also closes the switch
+drivers' latches, and each reaches its driver through a kit buffer. The interface bench
+(benches/interface.spice, schematic) drives the clock buffer with its two trunks loaded by
+all 28 switch cells and the core's wire estimates, and tests MSB unit 1, LSB bit 0 and
+calibration DAC bit 0, the weakest output stages of their classes, with the data entering at
+the kit buffer's input through an 80 ps edge, as at the logic's port. Each cell's common-source
+node sinks its unit's current from a bench source in place of the array. A bisection of 8
+steps for each data direction moves the data edge: setup is how long before the CLK pin falls
+the data must arrive so that the switch gates' 50% crossing moves by at most 10 ps from its
+place with early data, and hold is how long after the CLK pin rises the data must stay so that
+the latched gates move by at most 10% of VDDD. `option trtol=1` keeps the crossing's run to
+run noise under 2 ps; without it the crossing moved by up to 10 ps between runs with equally
+early data.
+
+| Corner | CLK to CKD rising | CLK to CKD falling | Setup | Hold (MSB / LSB / calDAC) |
+|---|---|---|---|---|
+| tt | 0.321 | 0.205 | -0.126 | 0.160 (0.132 / 0.160 / 0.160) |
+| slow | 0.501 | 0.307 | -0.197 | 0.242 (0.183 / 0.242 / 0.242) |
+| fast | 0.228 | 0.152 | -0.091 | 0.125 (0.101 / 0.121 / 0.125) |
+
+Figures in ns from `signoff sim signoff/nuncal.toml interface` at each corner (schematic), 2.0
+to 2.4 CPU min a run.
+
+The small cells set the hold, because data that slips through a closing latch moves their weak
+gates furthest. CKD rises about 1.6 times slower than it falls (the NOR's series pull-up), so
+the latches close late against the logic's launch. The SDC's numbers are the measured worst
+rounded up to 0.05 ns: hold 0.15 ns at the fast Liberty corner (fast bench) and 0.25 ns at
+the slow one (worst of three), and setup -0.05 ns at both (data may arrive up to 0.05 ns after
+the CLK pin falls). The rows interface_hold_fast, interface_hold, interface_setup_fast and
+interface_setup bound the bench at those numbers, so a change to the clock buffer or the switch
+cell that would void the SDC fails CI. The cosimulation's clock bridge (0.6 ns, the logic's
+clock-to-output delay in every transistor bench) lies between 0.25 ns and 2.05 ns, as the
+routed logic's outputs do. The bench runs on the schematic until the switch row is drawn.
 
 ## The CI runs of the model and flow
 
