@@ -47,18 +47,18 @@ current, and the table and trim engine get no clock.
 ## Performance
 
 Every row of the specification and our own rows, with the worst figure over corners and seeds.
-The figures come from the clean-clone CI run of commit e5c0e0c (`bash .ci/run`), read from its
+The figures come from the clean-clone CI run of commit 288213b (`bash .ci/run`), read from its
 run folders (build/signoff/nuncal/spec/values.csv). Transistor rows simulate the extracted array (capacitance only) with the
 other blocks as schematics; model rows run the real-number model with parameters read at ports
 from the same netlist at each corner and seed. The power goal, analog and logic together, is
-3.41 + 3.37 = 6.78 mW against 8 mW.
+3.41 + 1.85 = 5.27 mW against 8 mW.
 
 | Row | Limit | Worst | Where | Range | Source |
 |---|---|---|---|---|---|
 | inl | at most 1.0 LSB | 0.3486 | fast sample 2 | 0.1689 to 0.3486 (6 runs) | transistors, extracted array |
 | dnl | at most 0.75 LSB | 0.3426 | slow sample 2 | 0.1766 to 0.3426 (6 runs) | transistors, extracted array |
-| trim_cycles | at most 160 cycles | 143 | tt sample 2 | 143 to 143 (6 runs) | transistors, extracted array |
-| trim_saturated | at most 0 words | 0 | tt sample 2 | 0 to 0 (6 runs) | transistors, extracted array |
+| trim_cycles | at most 160 cycles | 145 | tt sample 1 | 145 to 145 (6 runs) | transistors, extracted array |
+| trim_saturated | at most 0 words | 0 | tt sample 1 | 0 to 0 (6 runs) | transistors, extracted array |
 | model_agreement | at most 0.2 LSB | 0.05303 | slow sample 2 | 0.03329 to 0.05303 (6 runs) | model against transistors |
 | inl_stretch (stretch) | at most 0.5 LSB | 0.3486 | fast sample 2 | 0.1689 to 0.3486 (6 runs) | transistors, extracted array |
 | model_inl | at most 1.0 LSB | 0.5293 | slow sample 6 | 0.1738 to 0.5293 (21 runs) | model |
@@ -68,33 +68,39 @@ from the same netlist at each corner and seed. The power goal, analog and logic 
 | sfdr_stretch (stretch) | at least 66 dBc | 64.88 | slow sample 4 | 64.88 to 69.57 (7 runs) | model |
 | settling | at most 3.0 ns | 2.426 | slow |  | transistors, extracted array |
 | power | at most 8.0 mW | 3.413 | tt |  | transistors, extracted array |
-| logic_power | at most 8.0 mW | 3.37 | flow bench |  | routed logic |
+| logic_power | at most 8.0 mW | 1.853 | flow bench |  | routed logic |
 | function | at most 1.0 LSB | 0.3828 | fast | 0.1914 to 0.3828 (3 runs) | transistors, extracted array |
 | function_tt | at least 60 dBc | 70.07 | tt |  | transistors, extracted array |
 | msb_sigma | at most 0.007  | 0.002539 | tt, sigma/mean of 30 samples |  | transistors, extracted array |
 | lsb_sigma | at most 0.01  | 0.004808 | tt, sigma/mean of 30 samples |  | transistors, extracted array |
 | logic_bench | at most 0 failures | 0 | tt |  | Icarus, logic and model |
 | logic_reset | at most 0 outputs | 0 | tt |  | Icarus, logic and model |
-| slack_slow | at least 0 ns | -2.615 | flow bench |  | routed logic |
-| slack_fast | at least 0 ns | -0.007 | flow bench |  | routed logic |
+| slack_slow | at least 0 ns | 0.2066 | flow bench |  | routed logic |
+| slack_fast | at least 0 ns | 0.1155 | flow bench |  | routed logic |
 | route_violations | at most 0 violations | 0 | flow bench |  | routed logic |
-| bias_ratio_sigma (ours) | at most 0.004  | 0.002167 | tt, sigma/mean of 30 samples |  | transistors, extracted array |
-| bias_ratio (ours) | at least 0.9925 and at most 1.0075  | 1.006 | fast | 1.003 to 1.006 (3 runs) | transistors, extracted array |
-| clock_kick (ours) | at most 0.25 LSB | 0.1738 | slow | 0.16 to 0.1738 (3 runs) | transistors, extracted array |
-| startup_settle (ours) | at most 10 us | 0.7215 | fast | 0.5064 to 0.7215 (3 runs) | transistors, extracted array |
 | reload_inl (ours) | at most 1.0 LSB | 0.2485 | tt, hot sweep (cold 0.2153) |  | transistors, extracted array |
 | reload_dnl (ours) | at most 0.75 LSB | 0.2679 | tt, hot sweep (cold 0.2284) |  | transistors, extracted array |
+| bias_ratio_sigma (ours) | at most 0.004  | 0.002167 | tt, sigma/mean of 30 samples |  | transistors, extracted array |
+| bias_ratio (ours) | at least 0.9925 and at most 1.0075  | 1.006 | fast | 1.003 to 1.006 (3 runs) | transistors, extracted array |
+| driver_slack (ours) | at least 0.1 ns | 0.3651 | flow bench |  | routed logic |
+| clock_kick (ours) | at most 0.25 LSB | 0.1738 | slow | 0.16 to 0.1738 (3 runs) | transistors, extracted array |
+| startup_settle (ours) | at most 10 us | 0.7215 | fast | 0.5064 to 0.7215 (3 runs) | transistors, extracted array |
 | replica_overshoot (ours) | at most 10 % | 9.263e-08 | slow | 0 to 9.263e-08 (3 runs) | transistors, extracted array |
 | tone_hd2 (ours) | at most -60 dBc | -81.63 | tt |  | transistors, extracted array |
 | tone_hd3 (ours) | at most -60 dBc | -71.73 | tt |  | transistors, extracted array |
 | model_tone_sfdr (ours) | at least 60 dBc | 67.99 | tt |  | model, nominal |
 | model_tone_hd2 (ours) | at most -60 dBc | -85.57 | tt |  | model, nominal |
 | model_tone_hd3 (ours) | at most -60 dBc | -71.37 | tt |  | model, nominal |
+| interface_hold_fast (ours) | at most 0.15 ns | 0.1245 | fast |  | transistors, schematic |
+| interface_hold (ours) | at most 0.25 ns | 0.2418 | slow | 0.1245 to 0.2418 (3 runs) | transistors, schematic |
+| interface_setup_fast (ours) | at most -0.05 ns | -0.09094 | fast |  | transistors, schematic |
+| interface_setup (ours) | at most -0.05 ns | -0.09094 | fast | -0.1965 to -0.09094 (3 runs) | transistors, schematic |
 
 The plots below are made by doc/plots.py (`make plots RUN=build/signoff/nuncal/spec`, which
 needs matplotlib) from the run folders of the same CI run: INL and DNL of the transistor run at
 tt, sample 1; the model's spectrum of the slow-corner sample with the lowest SFDR, its largest
-spur marked; the full-scale steps of the settling bench at the slow corner. The array's picture is
+spur marked; the full-scale steps of the settling bench at the slow corner. Redrawn from that
+run, each came out the same as from the earlier run of commit e5c0e0c. The array's picture is
 drawn by layout/plot.py from the layout that layout/array.py makes.
 
 ![INL and DNL before and after trim](linearity.png)
@@ -161,7 +167,7 @@ crossed, which gives the offset o on its own, and adds k d to word k, which move
 from the mean onto REF. What remains is the pedestal's error and the rounding of o.
 
 The linearity bench prints the step before its correction as `carry_step_lsb` and the mean DNL
-of the 15 carries after trim as `mean_carry_dnl_lsb`. In the CI run of commit e5c0e0c on the extracted
+of the 15 carries after trim as `mean_carry_dnl_lsb`. In the CI run of commit 288213b on the extracted
 array (two seeds at each corner) the step before correction was -0.23 to -0.53 LSB, and after
 the carry term the mean carry DNL was -0.05 to +0.11 LSB, +0.04 LSB on average over the six
 runs, against a 0.75 LSB DNL limit that the step shares with the units' mismatch.

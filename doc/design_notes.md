@@ -337,33 +337,33 @@ the decks use `tran 1n`.
 
 ## Run times
 
-Time of each run in the clean-clone CI run of commit e5c0e0c (`bash .ci/run`, 4921 s), read as
-the wall time from each run folder's first file to its last. Every ngspice run is one thread,
-but at times more runs than the eight cores were going, so a wall time can be longer than the
-run's CPU time: the process list, read every 20 s for part of the run, gave 22.9 min of CPU for
-the tone (26.0 min wall) and 13.5 to 14.7 min for the startup runs (14.8 to 17.4 min wall).
+Time of each run in the clean-clone CI run of commit 288213b (`bash .ci/run`, 4792 s), read as
+the wall time from each run folder's first file to its last (links left out). Every ngspice run
+is one thread, but at times more runs than the eight cores were going, so a wall time can be
+longer than the run's CPU time.
 
 | Bench | Corner | Wall time of one run | Budget |
 |---|---|---|---|
-| linearity | tt, slow, fast, two seeds each | 32.5 to 35.7 min | 35 min with the drawn array |
-| reload | tt | 36.6 min (CPU printed by the bench: trim 15.6, cold sweep 9.0, hot sweep 11.2) | its own `minutes` |
-| tone | tt | 26.0 min | |
-| startup | tt, slow, fast | 14.8 to 17.4 min | |
-| function | tt, slow, fast | 8.8 to 10.3 min | |
-| settling | tt, slow, fast | 3.7 to 5.8 min (20 ps step) | |
-| replica_step | tt, slow, fast | 1.9 to 2.5 min | |
+| linearity | tt, slow, fast, two seeds each | 32.8 to 34.2 min | 35 min with the drawn array |
+| reload | tt | 41.8 min (CPU printed by the bench: trim 18.3, cold sweep 11.0, hot sweep 11.6) | its own `minutes` |
+| tone | tt | 25.1 min | |
+| startup | tt, slow, fast | 15.8 to 16.1 min | |
+| function | tt, slow, fast | 6.3 to 7.5 min | |
+| settling | tt, slow, fast | 3.5 to 4.0 min (20 ps step) | |
+| replica_step | tt, slow, fast | 2.1 to 2.4 min | |
+| interface | tt, slow, fast | 2.0 to 2.4 min | |
 | units | tt (30 seeds), and tt, slow, fast nominal | a few seconds each | |
-| model | tt, slow, fast, 7 seeds each | 2.3 to 3.4 min (the step deck alone 1.4 min of CPU at tt) | |
-| model_tone | tt | 1.9 min | |
-| logic | none | 0.6 min | |
-| flow | none | 15.1 min on two cores | |
+| model | tt, slow, fast, 7 seeds each | 2.6 to 3.3 min | |
+| model_tone | tt | 2.2 min | |
+| logic | none | 0.5 min | |
+| flow | none | 8.8 min on two cores | |
 | array configuration | DRC, LVS, extraction, ratio bench and the layout fault | 30 s | |
 
-The linearity runs and the first model runs started together; the tone, function and flow runs
-about 32 min in, when the model runs had freed their cores; the reload run 42 min in, and it set
-the end. The whole run took 4921 s (82 min) against the 100 min that the model and flow were
-given. Putting the reload row first among our own rows would start it some 20 min earlier; we
-have not tried that.
+The linearity runs and the first model runs started together, the settling, tone, function and
+flow runs 31 to 34 min in, as the model runs freed their cores, and the reload run 36 min in,
+after the units runs, and it set the end. The reload's rows now come first among our own, which did not move
+it ahead of the specification's rows (linearity, model, settling, tone, flow, function, units).
+The whole run took 4792 s (80 min).
 
 ## Reload with mismatch
 
@@ -545,12 +545,17 @@ route_violations (the router's last count, which its DRC report must list entry 
 power_mw, and fails on any missing report or unread line (flow/reports.py,
 tests/test_flow_reports.py).
 
-The flow bench, run by hand with `signoff sim signoff/nuncal.toml flow` on the pipelined logic,
-printed slack_slow_ns = 0.1076, slack_fast_ns = 0.1042, driver_slack_ns = 0.2787,
-route_violations = 0 and power_mw = 1.8557, for 2,063 cells of 30,821 um^2 in a core of
-80,832 um^2 (die 102,916 um^2), in 398 s of wall time and 10.4 CPU min. Every row of the flow
-is met. Both worst slacks are holds: DATA into data_q at the slow corner, against the 0.1 ns
-early input budget, and the same path at the fast corner.
+The flow bench in the clean-clone CI run of commit 288213b printed slack_slow_ns = 0.2066,
+slack_fast_ns = 0.1155, driver_slack_ns = 0.3651, route_violations = 0 and power_mw = 1.8534,
+for 2,067 cells of 30,981 um^2 in a core of 80,832 um^2 (die 102,916 um^2), in 527 s of wall
+time and 12.8 CPU min. Every row of the flow is met. The worst slack at each corner is a hold:
+DATA into data_q at the slow corner (against the 0.1 ns early input budget) and the
+synchronisers' second stages at the fast one. At the switch drivers' inputs (msb_d, lsb_d and
+cal_d) the setup slack is 0.365 ns at the slow corner and 1.370 ns at the fast one, and the hold
+slack 1.173 ns at the slow corner and 0.430 ns at the fast one, so both keep more than the
+0.1 ns that the driver_slack row asks. A run by hand of the same logic gave 2,063 cells,
+slack_slow_ns = 0.1076, slack_fast_ns = 0.1042 and driver_slack_ns = 0.2787; the detailed
+router on two threads does not place every cell the same way twice.
 
 ### Settings
 
@@ -564,7 +569,7 @@ early input budget, and the same path at the fast corner.
 - TNS_END_PERCENT = 5 and SKIP_LAST_GASP = 1: set while the trim engine missed by 2.5 ns, when full repair only buffered its paths and took 90 s at the tree and 150 s after global routing. The pipelined logic leaves little to repair.
 - CORE_UTILIZATION = 35, PLACE_DENSITY = 0.65, CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and _DETAIL_PLACEMENT = 2: two free sites beside each cell (and 35% utilisation rather than 45%) cut the router's first pass from 5.0 to 3.1 min.
 - MAKE_TRACKS (flow/make_tracks.tcl): 0.48 um across and 0.42 um up on Metal1 to Metal5, the cells' grid; with the platform's tracks pin access met 6,192 pins and many more patterns.
-- FASTROUTE_TCL (flow/fastroute.tcl): layer adjustment 0.6 on Metal2 to Metal5. On the earlier logic the detailed route took 11 min at 0.3, 6 min at 0.5 and 5 min at 0.7, and at 0.8 the global route overflowed. With the one-hot decoder the core is smaller, and 0.7 overflowed by two edges (GRT-0116, Metal4 and Metal5); at 0.6 the global route uses 27% of the capacity left.
+- FASTROUTE_TCL (flow/fastroute.tcl): layer adjustment 0.6 on Metal2 to Metal5. On the earlier logic the detailed route took 11 min at 0.3, 6 min at 0.5 and 5 min at 0.7, and at 0.8 the global route overflowed. With the one-hot decoder the core is smaller, and 0.7 overflowed by two edges (GRT-0116, Metal4 and Metal5, a run by hand); at 0.6 the global route has no overflow.
 - CTS_CLUSTER_SIZE = 8 and CTS_BUF_DISTANCE = 100 (Liberty's fanout limit of 8 binds the tree), CTS_BUF_LIST = sg13g2_buf_4: left to itself the tree builder used sg13g2_buf_16 throughout, whose 85 buffers drew 1.5 mW of 4.4 mW; with sg13g2_buf_4 the tree draws 0.45 mW.
 - SKIP_REPORT_METRICS = 1: scan_en gates the clock ahead of the port budgets' reference register, where signoff's closing notes say the metric reports can hang; the bench reads its own figures.
 - FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2, no decap cells (rule M1.b). OR_SEED = 1, NUM_CORES = 2, TMPDIR = /tmp (ABC hangs under a long TMPDIR).
@@ -573,23 +578,24 @@ early input budget, and the same path at the fast corner.
 ### Paths before and after
 
 Worst setup slack between register groups at the slow corner (1.08 V, 125 C, 5% derate). The
-first column is the CI run of commit e5c0e0c, before the changes below; the second is
-that run by hand. Groups are read from the start and end points' names with a one-off OpenSTA session
-on the run folder (find_timing_paths, one path an endpoint), outside the bench; a name such as
-msb_d to msb_d is the output register to its port.
+first column is the CI run of commit e5c0e0c, before the changes below, and the second the CI
+run of commit 288213b. Groups are read from the start and end points' names by a one-off
+OpenSTA session on that run's folder (find_timing_paths, one path an endpoint), outside the
+bench. A row such as msb_d to its port is the output register into the driver.
 
 | From | To | Before (ns) | After (ns) | Runs at |
 |---|---|---|---|---|
-| engine | table_memory (word step) | -2.62 | +0.371 | trim |
-| engine | engine | -2.37 | +0.606 | trim |
-| table_memory | table_memory, engine (word select into the word step) | -2.24 | +0.755 | trim |
-| engine | cal_d, cal_t, cmp_chop, msb_t (next-state drive) | -0.98 to -0.32 | +0.749 to +1.835 | trim |
-| cmp_out | engine, cal_t (the decision, half a cycle) | not timed from the falling edge | +1.115 | trim |
-| data_q | cal_d (decoder's word select) | -0.17 | +1.333 | normal, 250 MHz |
-| msb_d, lsb_d, cal_d | their ports (into the drivers) | | +0.279 | both |
+| engine | table_memory (word step) | -2.62 | +0.315 | trim |
+| engine | engine | -2.37 | +0.402 | trim |
+| table_memory | table_memory, engine (word select into the word step) | -2.24 | +0.794 | trim |
+| engine | cal_d, cal_t, cmp_chop, msb_t (next-state drive) | -0.98 to -0.32 | +0.480 to +1.780 | trim |
+| cmp_out | engine, cal_t (the decision, half a cycle) | not timed from the falling edge | +0.989 | trim |
+| data_q | cal_d (decoder's word select) | -0.17 | +1.269 | normal, 250 MHz |
+| msb_d, lsb_d, cal_d | their ports (into the drivers) | | +0.365 | both |
 
-At the fast corner the worst hold paths are DATA into data_q (0.104 ns, against the 0.1 ns
-early input budget) and the synchronisers' second stages (0.117 to 0.128 ns).
+At the fast corner the worst holds are the synchronisers' second stages and the engine's own
+registers (0.115 to 0.126 ns), and the data outputs hold 0.430 ns beyond the interface bench's
+0.15 ns.
 
 ### Failures
 
@@ -642,10 +648,11 @@ delay; the driver_slack row keeps 0.1 ns of it.
 
 ### Time
 
-The run by hand took 398 s of wall time and 10.4 CPU min on two cores, against 907 s and
-19.4 CPU min for the earlier logic: the pipelined engine and the one-hot decoder left 2,063
-cells where there were 3,606. The detailed router took ten passes (462, 42 and 25
-violations, one for six passes, then none). The bench's `minutes` is 30.
+The CI run of commit 288213b took 527 s of wall time and 12.8 CPU min (user 12.4, system 0.4)
+on two cores, against 907 s and 19.4 CPU min for the earlier logic: the pipelined engine and
+the one-hot decoder left 2,067 cells where there were 3,606. The detailed router took twelve
+passes (384, 64 and 39 violations, then 2, 2 and 1 for six passes, then none). The bench's
+`minutes` is 30.
 
 ## Interface to the drivers
 
@@ -669,8 +676,9 @@ early data.
 | slow | 0.501 | 0.307 | -0.197 | 0.242 (0.183 / 0.242 / 0.242) |
 | fast | 0.228 | 0.152 | -0.091 | 0.125 (0.101 / 0.121 / 0.125) |
 
-Figures in ns from `signoff sim signoff/nuncal.toml interface` at each corner (schematic), 2.0
-to 2.4 CPU min a run.
+Figures in ns from the clean-clone CI run of commit 288213b (schematic), the same to the last
+digit as the runs by hand with `signoff sim signoff/nuncal.toml interface`, which took 2.0 to
+2.4 CPU min a corner.
 
 The small cells set the hold, because data that slips through a closing latch moves their weak
 gates furthest. CKD rises about 1.6 times slower than it falls (the NOR's series pull-up), so
@@ -706,6 +714,14 @@ slack_slow, slack_fast and model_tone_hd2_delta_db/min open, and all four of its
 (143 s). Its figures are the README's and the datasheet's. A second clean-clone run, on
 commit 3675ec2 (which changes how the step deck is written, not its text, and the plot script),
 exited 0 after 4743 s with every figure in values.csv the same.
+
+The run on commit 288213b, with the logic pipelined, the interface bench and the flow closed,
+exited 0 after 4792 s (80 min): 404 tests passed with 1 listed miss, the 13 logic tests
+passed, the array ended SIGNOFF PASS and the converter SIGNOFF OPEN with all 37 rows met, the
+goal model_tone_hd2_delta_db/min alone open, and all four of its faults caught (138 s). Its
+figures are the README's and the datasheet's. Every transistor figure of the linearity,
+settling, function, tone, startup and reload runs came out the same as in the run of commit
+e5c0e0c, because the trim's words are the same and the normal-mode path keeps its latency.
 
 ## Datasheet plots
 
