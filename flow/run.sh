@@ -54,8 +54,9 @@ if [ $flow = 1 ]; then
   rm -rf "$work"
   mkdir -p "$work"
   say "stock flow into $work (log: $out/flow.log)"
-  # The flow repairs the data outputs' hold to 0.1 ns beyond the SDC's 0.6 ns, because its own
-  # parasitics at the fast corner read about 0.05 ns more than the bench's reading below.
+  # The flow repairs the data outputs' hold to 0.1 ns beyond the SDC's, so that the reading below
+  # keeps the driver_slack row's 0.1 ns; the flow's own parasitics at the fast corner read about
+  # 0.05 ns more than the reading's.
   if ! (cd "$work" && NUNCAL_OUTPUT_HOLD_EXTRA=0.1 make -f "$FLOW_HOME/Makefile" \
           DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 finish) > "$out/flow.log" 2>&1; then
     tail -30 "$out/flow.log" >&2

@@ -312,7 +312,7 @@ to reltol = 1e-3 and xtrtol = 7, which ran the same decks through.
 **The Icarus bridge cannot take a step back.** When ngspice rejects a time step after the logic
 has seen it, the bridge prints "time reversal" and the logic runs up to 0.1 ns ahead for that
 step. A register delay inside Icarus made this frequent, so the wrapper has none and the
-clock-to-output delay (150 ps at first, now the 0.6 ns hold of the model section) sits on the
+clock-to-output delay (150 ps at first, now 0.6 ns, inside the interface rows' window) sits on the
 clock's input bridge. The linearity bench counts the
 remaining reversals (`cosim_time_reversals`) and fails on any other ngspice error.
 
@@ -465,7 +465,9 @@ cause unrecorded" at 9.6766 us in the trimmed sweep, at the same instant with a 
 made the hold a requirement of the logic instead: its data outputs must not move until 0.6 ns
 after CLK rises. The macro's clock bridge carries that delay, the flow's SDC holds the routed
 logic to it, and the step at the slow corner with data 0.6 ns after the edge shows every class
-switching after the falling edge (MSB 0.67 ns, LSB 0.60 ns).
+switching after the falling edge (MSB 0.67 ns, LSB 0.60 ns). The interface bench has since
+measured the latches' hold at every corner, and the SDC now asks 0.15 ns at the fast Liberty
+corner and 0.25 ns at the slow one (Interface to the drivers).
 
 **The model's tone against the transistor tone.** The goals hold the model's HD2 and HD3 on
 the tone bench's 256-sample record within 3 dB of the transistor's. Three attempts are
