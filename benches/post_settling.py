@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 from benches import make_decks  # noqa: E402
 from benches import stimulus  # noqa: E402
 from measure.figures import print_figure  # noqa: E402
+from measure.latch_timing import crossings  # noqa: E402
 from measure.readers import read_wrdata  # noqa: E402
 from measure.settling import hold_excursion, settling_time, worst  # noqa: E402
 from measure.spectrum import period_average  # noqa: E402
@@ -18,15 +19,6 @@ from measure.spectrum import period_average  # noqa: E402
 PERIOD = make_decks.PERIOD
 WINDOW = make_decks.SETTLING_WINDOW
 TOLERANCE_LSB = 0.5
-
-
-def falling_edges(time, clock, level):
-    time = np.asarray(time, dtype=float)
-    clock = np.asarray(clock, dtype=float)
-    edges = []
-    for k in np.flatnonzero((clock[:-1] >= level) & (clock[1:] < level)):
-        edges.append(time[k] + (level - clock[k]) * (time[k + 1] - time[k]) / (clock[k + 1] - clock[k]))
-    return edges
 
 
 def edge_near(edges, nominal):
@@ -41,7 +33,7 @@ def steps(time, out, clock, vddd):
     """Start, end and final level of each step, and the LSB that the two finals give."""
     time = np.asarray(time, dtype=float)
     out = np.asarray(out, dtype=float)
-    edges = falling_edges(time, clock, vddd / 2)
+    edges = crossings(time, clock, vddd / 2, "fall")
     nominal_steps, nominal_last = make_decks.settling_edges()
     starts = [edge_near(edges, nominal) for nominal in nominal_steps]
     ends = starts[1:] + [edge_near(edges, nominal_last)]

@@ -6,6 +6,7 @@ import pytest
 
 from benches import make_decks, post_settling
 from benches.stimulus import CLOCK_EDGE
+from measure.latch_timing import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "decks"
@@ -55,7 +56,7 @@ def test_steps_are_passed_three_periods_apart():
 
 def test_edges_are_the_falling_crossings():
     time = np.arange(0.0, 20e-9, STEP)
-    edges = post_settling.falling_edges(time, clock(time), VDDD / 2)
+    edges = crossings(time, clock(time), VDDD / 2, "fall")
     first = make_decks.CLOCK_DELAY + PERIOD / 2 + CLOCK_EDGE / 2
     assert edges == pytest.approx([first + k * PERIOD for k in range(len(edges))], abs=1e-13)
     assert len(edges) == 4
