@@ -48,9 +48,11 @@ TRIM_AT = IREF_ON + 20e-6
 CLOCK_START = TRIM_AT - 1e-6     # 20 cycles of clock and a reset ahead of TRIM, as a tester would
 STARTUP_RESET_END = CLOCK_START + 0.1e-6
 STARTUP_STOP = TRIM_AT + 0.5e-6
-# The step stays at 1 ns: past the logic bridge's 1 ns output delay it cuts steps short, and
-# runs stopped there.
-STARTUP_MAX_STEP = 1e-9
+# Nothing switches between the IREF ramp and CLK's start, so the step may grow to 10 ns there,
+# which takes four fifths off the run. Once CLK runs the step is held to 1 ns: past the logic
+# bridge's 1 ns output delay it cuts steps short, and runs stopped there.
+QUIET_MAX_STEP = 10e-9
+CLOCKED_MAX_STEP = 1e-9
 
 
 def pass_edge(start, index):
@@ -162,6 +164,14 @@ def startup_fixture():
                         f"IREFS VDDA IREF PWL(0 0 {IREF_ON:.6e} 0 {IREF_FULL:.6e} 62.5u)")
 
 
+def step_limit(start, step):
+    """A source with a corner every step from start on. ngspice ends a time step at every
+    corner of a source, so the step can be no longer from there."""
+    return f"""* time step held to {step * 1e9:g} ns from {start * 1e6:g} us
+VSTEP_LIMIT STEP_LIMIT 0 PULSE(0 1 {start:.6e} {step:.3e} {step:.3e} {step:.3e} {4 * step:.3e})
+"""
+
+
 def startup_deck():
     # The first rising edge comes half a period after CLK starts, so that RST_N and TRIM
     # change midway between rising edges.
@@ -169,8 +179,9 @@ def startup_deck():
         header("Nuncal startup: supply ramp, late IREF, trim at the minimum IREF to TRIM delay"),
         startup_fixture(),
         pins([], STARTUP_PERIOD, CLOCK_START + STARTUP_PERIOD / 2, STARTUP_RESET_END, [(TRIM_AT, 1)]),
+        step_limit(CLOCK_START, CLOCKED_MAX_STEP),
         control("v(xdut.xcore.vbl) v(xdut.xcore.vbm)", STARTUP_STOP,
-                "startup.txt v(xdut.xcore.vbl) v(xdut.xcore.vbm)", STARTUP_MAX_STEP),
+                "startup.txt v(xdut.xcore.vbl) v(xdut.xcore.vbm)", QUIET_MAX_STEP),
     ])
 
 
