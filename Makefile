@@ -1,6 +1,7 @@
 # Nuncal: build the logic for cosimulation and the array layout, run the tests and the sign-off
 SIGNOFF ?= signoff
 CONFIG := signoff/nuncal.toml
+RELOAD_CONFIG := signoff/reload.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 BENCH ?= function
@@ -41,11 +42,17 @@ logic-tests:
 # the project's own tests, then the whole sign-off
 test: all unit-tests logic-tests signoff
 
-# every configuration in signoff/, each whole; both run even when the first fails
+# every configuration in signoff/, each whole, and all run even when one fails. The reload
+# configuration is the converter's longest run, so it starts first, on one core, beside the
+# others, which run one after another; its report follows theirs.
 signoff: all
-	status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	mkdir -p build
+	$(SIGNOFF) run $(RELOAD_CONFIG) -j 1 > build/reload_signoff.log 2>&1 & reload=$$!; \
+	status=0; for config in $(filter-out %.limits.toml $(RELOAD_CONFIG),$(CONFIGS)); do \
 	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	done; \
+	wait $$reload || status=1; \
+	cat build/reload_signoff.log; exit $$status
 
 # the whole converter at typical: a trim, then the tone
 main: all
@@ -70,7 +77,7 @@ sim: all
 # runs of about 40 CPU minutes, two at a time.
 SEED ?= 0
 reload-seed: all
-	$(SIGNOFF) sim $(CONFIG) reload --corner tt --samples 2 --seed $(SEED) -j 2 --out build/signoff/reload_seed
+	$(SIGNOFF) sim $(RELOAD_CONFIG) reload --corner tt --samples 2 --seed $(SEED) -j 2 --out build/signoff/reload_seed
 
 # the datasheet's plots from the run folders of a sign-off run (needs matplotlib)
 RUN ?= build/signoff/nuncal/spec
