@@ -47,12 +47,17 @@ def main():
     samples = tone_samples(record["time"], record["out"], start, count)
     power = supply_power_mw(record["time"], record["current_a"], record["current_d"], vdd, vddd,
                             start, count * PERIOD)
+    idle = np.zeros_like(record["current_a"])
+    power_vdda = supply_power_mw(record["time"], record["current_a"], idle, vdd, vddd, start, count * PERIOD)
+    power_vddd = supply_power_mw(record["time"], idle, record["current_d"], vdd, vddd, start, count * PERIOD)
 
     cycles = make_decks.TONE_CYCLES
     print_figure("sfdr_dbc", sfdr_dbc(samples, cycles))
     print_figure("hd2_dbc", harmonic_dbc(samples, cycles, 2))
     print_figure("hd3_dbc", harmonic_dbc(samples, cycles, 3))
     print_figure("power_mw", power)
+    print_figure("power_vdda_mw", power_vdda)
+    print_figure("power_vddd_mw", power_vddd)
 
     # The 256 codes quantise to a spur of their own, so the circuit cannot read better than
     # the ideal record; this is that limit, taken through the record's own switching delay and

@@ -102,6 +102,8 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     printed = run_main(monkeypatch, capsys, tmp_path)
     assert float(printed["sfdr_dbc"]) == pytest.approx(sfdr_dbc(make_decks.TONE_CODES, 25), abs=1e-3)
     assert float(printed["power_mw"]) == pytest.approx(3.6, rel=1e-6)
+    assert float(printed["power_vdda_mw"]) == pytest.approx(1.2 * 2.2, rel=1e-6)
+    assert float(printed["power_vddd_mw"]) == pytest.approx(1.2 * 0.8, rel=1e-6)
     # the ideal record reads as the circuit does when the output steps cleanly
     assert float(printed["sfdr_ideal_dbc"]) == pytest.approx(67.18, abs=0.01)
     assert float(printed["sfdr_ideal_dbc"]) == pytest.approx(float(printed["sfdr_dbc"]), abs=1e-3)
