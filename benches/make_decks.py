@@ -45,7 +45,10 @@ IREF_RAMP = 100e-9
 IREF_FULL = IREF_ON + IREF_RAMP
 STARTUP_PERIOD = stimulus.TRIM_PERIOD
 TRIM_AT = IREF_ON + 20e-6
-CLOCK_START = TRIM_AT - 1e-6     # 20 cycles of clock and a reset ahead of TRIM, as a tester would
+# CLK starts six cycles ahead of TRIM, with RST_N released after the second: the logic leaves
+# reset on the third rising edge after RST_N, which must still see TRIM low. A longer lead only
+# gives the bias lines more time to recover from the clock's first kicks before TRIM.
+CLOCK_START = TRIM_AT - 0.3e-6
 STARTUP_RESET_END = CLOCK_START + 0.1e-6
 STARTUP_STOP = TRIM_AT + 0.5e-6
 # Nothing switches between the IREF ramp and CLK's start, so the step may grow to 10 ns there,
