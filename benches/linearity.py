@@ -159,7 +159,7 @@ def inl_difference(first, second):
 def model_check(workdir, untrimmed, trimmed, searches, words):
     """The model on this run's netlist, corner and seed: its untrimmed levels, its levels with
     the transistor trim's words, and its own trim, all with comparator noise off."""
-    parameters = model_params.measure_parameters(workdir, workdir / "model.params", dynamic=False)
+    parameters = model_params.measure_parameters(workdir, workdir / "model.params", charges=False, noise=False)
     vdda = float(stimulus.setting("SIGNOFF_VDD"))
 
     write_codes(workdir / "untrimmed_codes.txt", UNTRIMMED_CODES)

@@ -21,34 +21,42 @@ TONE_COUNT = 4096
 TONE_CYCLES = 403               # 24.597 MHz at 250 MS/s, prime against the record
 TONE_DBFS = -1.0
 
+# The SFDR rows are judged with slow-corner parameters alone. Only the spectrum needs the
+# transition charges, whose transistor step is most of a run, so the other corners run the
+# model without them and print no spectrum.
+SPECTRUM_CORNERS = ("slow",)
+
 
 def main():
     workdir = Path(stimulus.setting("SIGNOFF_DIR"))
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    spectrum = stimulus.setting("SIGNOFF_CORNER") in SPECTRUM_CORNERS
     params = workdir / "model.params"
-    model_params.measure_parameters(workdir, params)
+    model_params.measure_parameters(workdir, params, charges=spectrum)
 
     write_codes(workdir / "codes.txt", CODES)
     tone = stimulus.sine_codes(TONE_COUNT, TONE_CYCLES, TONE_DBFS)
-    write_codes(workdir / "tone.txt", tone)
+    if spectrum:
+        write_codes(workdir / "tone.txt", tone)
 
     untrimmed, _ = run_model(workdir, "untrimmed", [f"+params+{params}", "+sweep+codes.txt"])
     records, output = run_model(workdir, "trimmed", [f"+params+{params}", f"+noise+{seed}", "+trim",
-                                                     "+sweep+codes.txt", "+tone+tone.txt"])
+                                                     "+sweep+codes.txt"] + ["+tone+tone.txt"] * spectrum)
     searches, words, carry_x30, (cycles, fault) = parse_trace(output)
 
     before = endpoint_inl_dnl(CODES, sweep_levels(untrimmed, CODES))
     after = endpoint_inl_dnl(CODES, sweep_levels(records, CODES))
-    samples = tone_samples(records, tone)
     write_table(workdir / "untrimmed.csv", before)
     write_table(workdir / "trimmed.csv", after)
-    (workdir / "tone_samples.txt").write_text("".join(f"{sample:.9e}\n" for sample in samples))
 
     print_figure("inl_lsb", after.inl_lsb)
     print_figure("dnl_lsb", after.dnl_lsb)
-    print_figure("sfdr_dbc", sfdr_dbc(samples, TONE_CYCLES))
-    print_figure("hd2_dbc", harmonic_dbc(samples, TONE_CYCLES, 2))
-    print_figure("hd3_dbc", harmonic_dbc(samples, TONE_CYCLES, 3))
+    if spectrum:
+        samples = tone_samples(records, tone)
+        (workdir / "tone_samples.txt").write_text("".join(f"{sample:.9e}\n" for sample in samples))
+        print_figure("sfdr_dbc", sfdr_dbc(samples, TONE_CYCLES))
+        print_figure("hd2_dbc", harmonic_dbc(samples, TONE_CYCLES, 2))
+        print_figure("hd3_dbc", harmonic_dbc(samples, TONE_CYCLES, 3))
     print_figure("inl_untrimmed_lsb", before.inl_lsb)
     print_figure("dnl_untrimmed_lsb", before.dnl_lsb)
     print_figure("trim_cycles", cycles)

@@ -371,23 +371,22 @@ def write_parameters(path, parameters, vdda, changes=()):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def measure_parameters(workdir, path, settings="", vdda=None, dynamic=True):
-    """Runs the ports deck, and with dynamic the step and noise decks, in workdir and writes
-    the model's parameter file. Without them the model has no transition charge and no noise."""
+def measure_parameters(workdir, path, settings="", vdda=None, charges=True, noise=True):
+    """Runs the ports deck, with charges the step deck and with noise the noise deck, in
+    workdir and writes the model's parameter file. Without them the model has no transition
+    charge and no comparator noise."""
     workdir = Path(workdir)
     vdda = float(stimulus.setting("SIGNOFF_VDD")) if vdda is None else vdda
     parameters = port_parameters(run_ngspice(workdir, "ports", ports_deck(settings)))
-    if not dynamic:
-        write_parameters(path, parameters, vdda)
-        return parameters
-    run_ngspice(workdir, "step", step_deck(workdir, settings))
-    charges = step_charges(workdir / "step.txt")
-    # the noise deck prints its intermediate figures twice, so only its result line is read
-    noise_log = run_ngspice(workdir, "noise", noise_deck(settings))
-    noise = read_figures("\n".join(line for line in noise_log.splitlines() if line.startswith("total_rms")),
-                         required=["total_rms"])
-    r_trim = next(value for name, _, value in parameters if name == "r_trim")
-    parameters += charges
-    parameters.append(("noise_current", 0, noise["total_rms"] / r_trim))
+    if charges:
+        run_ngspice(workdir, "step", step_deck(workdir, settings))
+        parameters += step_charges(workdir / "step.txt")
+    if noise:
+        # the noise deck prints its intermediate figures twice, so only its result line is read
+        noise_log = run_ngspice(workdir, "noise", noise_deck(settings))
+        figures = read_figures("\n".join(line for line in noise_log.splitlines() if line.startswith("total_rms")),
+                               required=["total_rms"])
+        r_trim = next(value for name, _, value in parameters if name == "r_trim")
+        parameters.append(("noise_current", 0, figures["total_rms"] / r_trim))
     write_parameters(path, parameters, vdda)
     return parameters
