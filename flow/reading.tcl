@@ -98,6 +98,51 @@ proc nuncal_timing {} {
   report_checks -path_delay min_max -to [get_ports {msb_d[*] lsb_d[*] cal_d[*]}] -format full_clock_expanded -digits 3
   puts "NUNCAL driver_setup_ns [nuncal_driver_slack slack_max]"
   puts "NUNCAL driver_hold_ns [nuncal_driver_slack slack_min]"
+
+  # Interface at the pins, from the rising edge at the clk port
+  puts "NUNCAL period_ns [format %.4f [sta::time_sta_ui [[sta::find_clock clk] period]]]"
+  set inputs [get_ports {data[*] scan_en scan_in}]
+  report_checks -path_delay min_max -from $inputs -format full_clock_expanded -digits 4
+  report_checks -path_delay min_max -to [get_ports scan_out] -format full_clock_expanded -digits 4
+  foreach port $inputs {
+    foreach side {max min} { nuncal_input_paths $port $side }
+  }
+  foreach side {max min} { nuncal_output_paths scan_out $side }
+}
+
+# Time of the rising edge of clk at its port, which must launch the path
+proc nuncal_launch {end} {
+  set tag [[$end path] tag]
+  if {![regexp {^\S+ \S+ \S+ (\S+) ([v^]) } $tag -> clock mark] || $clock ne "clk" || $mark ne "^"} {
+    nuncal_fail "a path to [get_full_name [get_property $end endpoint]] is not launched by clk rising ($tag)"
+  }
+  return [sta::time_sta_ui [[sta::find_clock clk] time rise]]
+}
+
+# The worst path from an input in each path group: its arrival at the port and its slack. The
+# SDC's budget counts from the clock at a register, so the arrival holds that register's clock
+# latency, late for setup and early for hold. The driving cell's load-dependent delay lies
+# after the port and so counts against the logic.
+proc nuncal_input_paths {port side} {
+  set name [get_full_name $port]
+  set ends [find_timing_paths -from $port -path_delay $side -group_path_count 1 -endpoint_path_count 1]
+  if {![llength $ends]} { nuncal_fail "no $side path from $name" }
+  foreach end $ends {
+    set start [lindex [get_property $end points] 0]
+    if {[get_full_name [get_property $start pin]] ne $name} { nuncal_fail "a $side path from $name starts elsewhere" }
+    set arrival [expr {[get_property $start arrival] - [nuncal_launch $end]}]
+    puts "NUNCAL input $name $side [format %.4f $arrival] [format %.4f [get_property $end slack]]"
+  }
+}
+
+# Arrival at an output on every path to it, with the SDC's load
+proc nuncal_output_paths {port side} {
+  set ends [find_timing_paths -to [get_ports $port] -path_delay $side -group_path_count 100 -endpoint_path_count 100]
+  if {![llength $ends]} { nuncal_fail "no $side path to $port" }
+  foreach end $ends {
+    set arrival [expr {[get_property [lindex [get_property $end points] end] arrival] - [nuncal_launch $end]}]
+    puts "NUNCAL output $port $side [format %.4f $arrival]"
+  }
 }
 
 # Worst slack at the switch drivers' inputs (the data outputs)

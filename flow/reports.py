@@ -3,6 +3,7 @@ power report and the routed netlist. Each raises ReportError where its input is 
 does not read as expected, so that run.sh fails rather than print a figure it did not find."""
 
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -46,12 +47,17 @@ def route_violations(log_path, report_path):
     return count
 
 
-def tagged(path, names):
-    """Values of 'NUNCAL name value' lines from one of the bench's openroad sessions; each name once."""
+def _session(path):
     text = _text(path)
     errors = re.findall(r"^NUNCAL error (.*)$", text, re.M)
     if errors:
         raise ReportError(f"{path}: {errors[0]}")
+    return text
+
+
+def tagged(path, names):
+    """Values of 'NUNCAL name value' lines from one of the bench's openroad sessions; each name once."""
+    text = _session(path)
     found = {}
     for name in names:
         values = re.findall(rf"^NUNCAL {re.escape(name)} (\S+)\s*$", text, re.M)
@@ -62,6 +68,68 @@ def tagged(path, names):
         except ValueError:
             raise ReportError(f"{path}: NUNCAL {name} is {values[0]!r}, not a number") from None
     return found
+
+
+def _number(path, line, word):
+    try:
+        value = float(word)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise ReportError(f"{path}: {line!r} holds no finite number")
+    return value
+
+
+# NUNCAL input PORT SIDE ARRIVAL SLACK, in ns: one path from an input, setup (max) or hold (min),
+# with the arrival at the port counted from the rising edge at the clk port
+_INPUT = re.compile(r"^NUNCAL input (\S+) (max|min) (\S+) (\S+)\s*$")
+
+
+def pin_window(path, ports):
+    """Setup and hold that the ports need at their pins, in ns around the rising edge at the clk
+    port, so that every path listed from them meets its check. A path still meets setup with a
+    change at the pin its slack after its arrival there, and hold with one its slack before it,
+    both counted from the launching edge: setup = period - (arrival + slack), hold = arrival - slack."""
+    if not ports:
+        raise ReportError(f"{path}: no port named")
+    period = tagged(path, ["period_ns"])["period_ns"]
+    setup = {port: [] for port in ports}
+    hold = {port: [] for port in ports}
+    for line in re.findall(r"^NUNCAL input\b.*$", _session(path), re.M):
+        found = _INPUT.match(line)
+        if not found:
+            raise ReportError(f"{path}: unread line {line!r}")
+        port, side, arrival, slack = found.groups()
+        arrival, slack = _number(path, line, arrival), _number(path, line, slack)
+        if port in setup and side == "max":
+            setup[port].append(period - (arrival + slack))
+        elif port in hold and side == "min":
+            hold[port].append(arrival - slack)
+    for side, times in (("max", setup), ("min", hold)):
+        for port, values in times.items():
+            if not values:
+                raise ReportError(f"{path}: no {side} path from {port}")
+    return max(max(values) for values in setup.values()), max(max(values) for values in hold.values())
+
+
+# NUNCAL output PORT SIDE ARRIVAL, in ns from the rising edge at the clk port: one path to an output
+_OUTPUT = re.compile(r"^NUNCAL output (\S+) (max|min) (\S+)\s*$")
+
+
+def output_window(path, port):
+    """Latest (max paths) and earliest (min paths) change at an output, in ns after the rising
+    edge at the clk port."""
+    arrivals = {"max": [], "min": []}
+    for line in re.findall(r"^NUNCAL output\b.*$", _session(path), re.M):
+        found = _OUTPUT.match(line)
+        if not found:
+            raise ReportError(f"{path}: unread line {line!r}")
+        if found.group(1) == port:
+            arrivals[found.group(2)].append(_number(path, line, found.group(3)))
+    for side, values in arrivals.items():
+        if not values:
+            raise ReportError(f"{path}: no {side} path to {port}")
+    return max(arrivals["max"]), min(arrivals["min"])
 
 
 def total_power_w(path):
@@ -130,6 +198,11 @@ def main(argv):
             path, *names = args
             values = tagged(path, names)
             print(" ".join(repr(values[name]) for name in names))
+        elif command == "window":
+            path, *ports = args
+            print(" ".join(repr(round(value, 4)) for value in pin_window(path, ports)))
+        elif command == "output":
+            print(" ".join(repr(round(value, 4)) for value in output_window(*args)))
         elif command == "power_mw":
             print(repr(total_power_w(*args) * 1e3))
         elif command == "clock_gate":

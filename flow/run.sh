@@ -123,17 +123,38 @@ EOF
 export NUNCAL_LIB NUNCAL_SPEF
 declare -A slack
 drivers=()
+interface=()
+data_ports=("data["{0..9}"]")
 for corner in slow fast; do
   case $corner in
     slow) NUNCAL_LIB=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
     fast) NUNCAL_LIB=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
   esac
-  NUNCAL_CORNER=$corner NUNCAL_SPEF=$reading/$corner.spef session timing "$reading/timing_$corner.log"
-  found=$(readout tagged "$reading/timing_$corner.log" setup_ns hold_ns driver_setup_ns driver_hold_ns)
+  log=$reading/timing_$corner.log
+  NUNCAL_CORNER=$corner NUNCAL_SPEF=$reading/$corner.spef session timing "$log"
+  found=$(readout tagged "$log" setup_ns hold_ns driver_setup_ns driver_hold_ns)
   read -r setup hold driver_setup driver_hold <<< "$found"
   slack[$corner]=$(python3 -c "print(round(min($setup, $hold), 4))")
   drivers+=("$driver_setup" "$driver_hold")
   say "$corner corner: setup slack $setup ns, hold slack $hold ns; at the drivers $driver_setup and $driver_hold ns"
+
+  # Interface at the pins, from the rising edge at the CLK pin. Over the paths from each group,
+  # setup = period - (arrival + setup slack) and hold = arrival - hold slack (flow/reports.py).
+  found=$(readout window "$log" "${data_ports[@]}")
+  read -r data_setup data_hold <<< "$found"
+  found=$(readout window "$log" scan_en scan_in)
+  read -r scan_setup scan_hold <<< "$found"
+  found=$(readout output "$log" scan_out)
+  read -r scan_out_max scan_out_min <<< "$found"
+  interface+=("data_setup_${corner}_ns = $data_setup" "data_hold_${corner}_ns = $data_hold"
+              "scan_setup_${corner}_ns = $scan_setup" "scan_hold_${corner}_ns = $scan_hold")
+  case $corner in
+    slow) interface+=("scan_out_max_slow_ns = $scan_out_max") ;;
+    fast) interface+=("scan_out_min_fast_ns = $scan_out_min") ;;
+  esac
+  interface+=("driver_setup_${corner}_ns = $driver_setup" "driver_hold_${corner}_ns = $driver_hold")
+  say "$corner corner at the pins: DATA setup $data_setup ns and hold $data_hold ns, SCAN_EN and SCAN_IN" \
+      "setup $scan_setup ns and hold $scan_hold ns, SCAN_OUT $scan_out_min to $scan_out_max ns"
 done
 driver_slack=$(IFS=,; python3 -c "print(round(min(${drivers[*]}), 4))")
 
@@ -162,3 +183,4 @@ echo "slack_fast_ns = ${slack[fast]}"
 echo "driver_slack_ns = $driver_slack"
 echo "route_violations = $violations"
 echo "power_mw = $(python3 -c "print(round($power, 4))")"
+printf '%s\n' "${interface[@]}"

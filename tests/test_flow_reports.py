@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from flow.reports import ReportError, clock_gate_check, route_violations, tagged, total_power_w
+from flow.reports import (ReportError, clock_gate_check, output_window, pin_window, route_violations, tagged,
+                          total_power_w)
 
 CASES = Path(__file__).parent / "cases" / "flow"
 
@@ -77,3 +78,61 @@ def test_netlist_with_one_gating_cell_passes():
 def test_netlist_with_a_latch_and_gate_fails():
     with pytest.raises(ReportError, match="0 sg13g2_lgcp_1, not one"):
         clock_gate_check(CASES / "netlist_latch.v", CASES / "latches.lib")
+
+
+def test_pin_window_takes_the_latest_setup_and_hold():
+    # data[1] needs the most setup (4 - (2.4 + 2.1)), data[0] the most hold (1.2 - 0.2)
+    assert pin_window(CASES / "interface.log", ["data[0]", "data[1]"]) == pytest.approx((-0.5, 1.0), abs=1e-9)
+    assert pin_window(CASES / "interface.log", ["scan_en", "scan_in"]) == pytest.approx((1.0, 1.05), abs=1e-9)
+
+
+def test_pin_window_in_either_order(tmp_path):
+    lines = (CASES / "interface.log").read_text().splitlines()
+    reversed_log = tmp_path / "reversed.log"
+    reversed_log.write_text("\n".join(reversed(lines)) + "\n")
+    assert pin_window(reversed_log, ["data[0]", "data[1]"]) == pytest.approx((-0.5, 1.0), abs=1e-9)
+    assert output_window(reversed_log, "scan_out") == pytest.approx((2.04, 1.83), abs=1e-9)
+
+
+def test_pin_window_without_a_port_fails():
+    with pytest.raises(ReportError, match=r"no max path from data\[2\]"):
+        pin_window(CASES / "interface.log", ["data[0]", "data[2]"])
+
+
+def test_pin_window_without_a_hold_path_fails():
+    with pytest.raises(ReportError, match=r"no min path from data\[1\]"):
+        pin_window(CASES / "interface_short.log", ["data[0]", "data[1]"])
+
+
+def test_pin_window_with_a_garbled_slack_fails():
+    with pytest.raises(ReportError, match="no finite number"):
+        pin_window(CASES / "interface_garbled.log", ["data[0]"])
+
+
+def test_pin_window_with_a_cut_line_fails():
+    with pytest.raises(ReportError, match="unread line"):
+        pin_window(CASES / "interface_cut.log", ["data[0]"])
+
+
+def test_pin_window_of_a_failed_session_fails():
+    with pytest.raises(ReportError, match="not launched by clk rising"):
+        pin_window(CASES / "interface_failed.log", ["data[0]"])
+
+
+def test_output_window_takes_the_latest_and_the_earliest():
+    assert output_window(CASES / "interface.log", "scan_out") == pytest.approx((2.04, 1.83), abs=1e-9)
+
+
+def test_output_window_without_a_min_path_fails():
+    with pytest.raises(ReportError, match="no min path to scan_out"):
+        output_window(CASES / "interface_short.log", "scan_out")
+
+
+def test_output_window_with_a_garbled_arrival_fails():
+    with pytest.raises(ReportError, match="no finite number"):
+        output_window(CASES / "interface_garbled.log", "scan_out")
+
+
+def test_output_window_with_a_cut_line_fails():
+    with pytest.raises(ReportError, match="unread line"):
+        output_window(CASES / "interface_cut.log", "scan_out")
