@@ -68,6 +68,13 @@ CROSSED_BENCHES := units function settling comparator_offset comparator_noise co
 crossed: all
 	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --samples 0 -j 2
 
+# the function bench with IREF 10% low and 10% high, at the locked corners and with VDDA low
+# against VDDD high, where the outputs have the least headroom; outside CI
+.PHONY: iref
+iref: all
+	python3 benches/make_decks.py --iref build/iref
+	$(SIGNOFF) sim $(CROSSED) function_iref_low function_iref_high --corner tt,slow,fast,vdda_low --samples 0 -j 4 --out build/signoff/iref
+
 # one bench at one corner while designing
 sim: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

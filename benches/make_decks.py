@@ -195,8 +195,25 @@ DECKS = {
     "startup": startup_deck,
 }
 
+# IREF at both ends of a 10% tolerance, for `make iref`, which runs outside CI
+IREF_NOMINAL = "62.5u"
+IREF_ENDS = {"low": "56.25u", "high": "68.75u"}
+
+
+def function_iref_deck(iref):
+    deck = replace_once(function_deck(), "* Nuncal function: 64-sample full-scale sine at 250 MS/s",
+                        f"* Nuncal function: 64-sample full-scale sine at 250 MS/s, IREF {iref}A")
+    return replace_once(deck, f"IREFS VDDA IREF {IREF_NOMINAL}", f"IREFS VDDA IREF {iref}")
+
 
 def main():
+    if sys.argv[1:2] == ["--iref"]:
+        folder = Path(sys.argv[2])
+        folder.mkdir(parents=True, exist_ok=True)
+        for end, iref in IREF_ENDS.items():
+            (folder / f"function_{end}.spice").write_text(function_iref_deck(iref))
+            print(f"wrote {folder / f'function_{end}.spice'}")
+        return
     for name, build in DECKS.items():
         path = ROOT / "benches" / f"{name}.spice"
         path.write_text(build())

@@ -104,3 +104,20 @@ def test_missing_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit):
         post_function.main()
+
+
+def test_iref_decks_differ_from_the_function_deck_in_iref_alone():
+    nominal = make_decks.function_deck().splitlines()
+    for end, iref in make_decks.IREF_ENDS.items():
+        deck = make_decks.function_iref_deck(iref).splitlines()
+        changed = [(a, b) for a, b in zip(nominal, deck) if a != b]
+        assert len(deck) == len(nominal)
+        assert changed[1] == (f"IREFS VDDA IREF {make_decks.IREF_NOMINAL}", f"IREFS VDDA IREF {iref}")
+        assert len(changed) == 2 and changed[0][1].endswith(f"IREF {iref}A")
+    assert make_decks.IREF_ENDS == {"low": "56.25u", "high": "68.75u"}
+
+
+def test_iref_deck_fails_without_the_nominal_source(monkeypatch):
+    monkeypatch.setattr(make_decks, "IREF_NOMINAL", "60u")
+    with pytest.raises(ValueError):
+        make_decks.function_iref_deck("68.75u")
