@@ -20,7 +20,7 @@ from measure.spectrum import period_average  # noqa: E402
 PERIOD = stimulus.TRIM_PERIOD
 CLOCK_DELAY = PERIOD / 2        # rising edges at 25 ns + k * 50 ns; data moves on the k * 50 ns marks
 RESET_END = 2 * PERIOD
-TRIM_ALLOWANCE = 148            # cycles from TRIM to the trimmed sweep; a trim takes 145
+TRIM_ALLOWANCE = 152            # cycles from TRIM to the trimmed sweep; a trim takes 145
 CODES = stimulus.SWEEP_CODES
 
 # The untrimmed sweep holds the end codes and both codes of every carry. Inside a segment the

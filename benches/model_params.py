@@ -308,7 +308,7 @@ def step_charges(path):
 
 # Comparator noise: the block estimate from .noise, on the comparator alone
 def noise_deck(settings=""):
-    # The configuration's KLU solver gives .noise no result, so this deck goes back to Sparse.
+    # KLU gives .noise no result, so this deck names Sparse whatever the configuration's solver.
     text = (ROOT / "benches/blocks/comparator_noise.spice").read_text().splitlines()
     body = [line for line in text[1:] if not line.lower().startswith(".options")]
     return (header("Nuncal model parameters: comparator noise estimate", settings) + ".options sparse\n"
