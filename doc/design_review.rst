@@ -6,7 +6,8 @@ no part in it, and the faults they could show were fixed in the plan. A second r
 plan added three more cases (R2). The first cut was then read as netlists and waveforms (FC),
 and the plan for the later parts once more (R3). The built brief was read as a customer and a
 designer would read it (RB), and the plan for the logic timing and the switch row once more
-(R4); the RB and R4 rows below are those that the logic timing work covers. This table keeps
+(R4); the RB and R4 rows below are those that the logic timing, the datasheet and the CI time
+cover. This table keeps
 each case with its fix and the test or run that covers it. Runs are named as ``signoff sim signoff/nuncal.toml BENCH
 --corner C``; figures of the FC and R3 rows are on the extracted array with the other blocks
 as schematics, those above them on the schematic.
@@ -141,8 +142,8 @@ as schematics, those above them on the schematic.
        the reload run, the model and the flow all add to CI's time.
      - Linearity at most 35 CPU minutes a run with the drawn array, the reload run with its
        own ``minutes``, whole CI at most 75 minutes with the drawn array.
-     - the CPU table in the design notes: linearity 31.8 to 33.2 CPU min a run, reload 30.6, whole
-       CI 71 min on this 8-core machine
+     - the CPU table in the design notes: in the CI run of commit fcecdf5 a linearity run took
+       32.0 to 33.7 CPU min, the reload 36.8, and whole CI 50 min on 8 cores
    * - R3-1
      - high
      - The units bench summed device probes by instance name, which the extracted array
@@ -246,6 +247,33 @@ as schematics, those above them on the schematic.
        average, fitted to the circuit's samples by least squares.
      - tone figure ``sfdr_ideal_dbc``; tests of ``measure.spectrum.ideal_through_output`` and of
        the tone post script
+   * - RB-9
+     - medium
+     - An integrator could not wire or test the macro from the datasheet: no timing at the pins,
+       no duty cycle or latency, no untrimmed linearity, no carry-step sigma, nothing on IREF,
+       the outputs or the power of each supply, and no action for a trim that fails. Rows of
+       our own stood in the customer's table, and the plots had no limits.
+     - The datasheet gives the pins' timing from the routed logic (the flow bench prints it at
+       both Liberty corners), the outputs, the power of each supply (the tone bench prints
+       VDDA and VDDD apart), the corners, untrimmed figures beside the trimmed, the carry
+       step's sigma, the trim's conditions and the tester's actions. Our rows stay in the
+       README. Each plot carries its limit, the settling plot is zoomed to its band and the
+       linearity plot shows the worst run.
+     - datasheet, every figure from the CI run named there; tests of the flow bench's pin
+       readers, of the tone's supply split and of the worst-run choice of the plots
+   * - RB-10
+     - medium
+     - CI took 80 minutes on 8 cores and about 450 CPU minutes. The locked rows come first, so
+       the six linearity runs held six cores for 33 minutes while the other two worked through
+       21 model runs and the tone, and the reload run (42 minutes, one after another) started
+       36 minutes in and set the end.
+     - The reload rows have a configuration of their own, which make starts first on one core
+       beside the others. The start-up bench lets the step grow to 10 ns while nothing switches
+       and starts CLK six cycles ahead of TRIM; the model bench runs its transistor step and
+       tone only at the slow corner, where SFDR is judged; the reload runs on KLU. No
+       tolerance, sample or row changed.
+     - the CPU table in the design notes: 50 minutes (target 60) and 367 CPU minutes (the
+       plan's aim of 350 missed by 17) in the clean-clone CI run of commit fcecdf5
    * - R4-2
      - high
      - A master-slave driver that captures on the falling edge would ignore every trial of the

@@ -59,7 +59,7 @@ output in normal mode, which keeps the end-point INL within 1 LSB.
 | bias_ratio (ours) | at least 0.9925 and at most 1.0075  | 1.006 | fast | 1.003 to 1.006 (3 runs) | transistors, extracted array |
 | driver_slack (ours) | at least 0.1 ns | 0.3651 | flow bench |  | routed logic |
 | clock_kick (ours) | at most 0.25 LSB | 0.1738 | slow | 0.16 to 0.1738 (3 runs) | transistors, extracted array |
-| startup_settle (ours) | at most 10 us | 0.7215 | fast | 0.5064 to 0.7215 (3 runs) | transistors, extracted array |
+| startup_settle (ours) | at most 10 us | 0.7201 | fast | 0.5045 to 0.7201 (3 runs) | transistors, extracted array |
 | replica_overshoot (ours) | at most 10 % | 9.263e-08 | slow | 0 to 9.263e-08 (3 runs) | transistors, extracted array |
 | tone_hd2 (ours) | at most -60 dBc | -81.63 | tt |  | transistors, extracted array |
 | tone_hd3 (ours) | at most -60 dBc | -71.73 | tt |  | transistors, extracted array |
@@ -71,16 +71,17 @@ output in normal mode, which keeps the end-point INL within 1 LSB.
 | interface_setup_fast (ours) | at most -0.05 ns | -0.09094 | fast |  | transistors, schematic |
 | interface_setup (ours) | at most -0.05 ns | -0.09094 | fast | -0.1965 to -0.09094 (3 runs) | transistors, schematic |
 
-Every figure above comes from one clean-clone run of `bash .ci/run` on commit 288213b (an empty
-HOME, CI=true, the shared documents beside the clone), which runs `make test` and so `signoff run`
-on both configurations (build/signoff/*/spec/values.csv). That run took 4792 s (80 min) and
-exited 0: 404 tests passed with 1 listed miss, the 13 logic tests passed, the array ended SIGNOFF
-PASS and the converter SIGNOFF OPEN, with only the goal model_tone_hd2_delta_db (-3.94 dB
-against -3) open in `signoff/pending`; all four of the converter's planted faults were caught.
-The logic meets its 4 ns clock at both Liberty corners with the trim engine pipelined, the
-decoder's word select one-hot and RST_N released through a synchroniser, and keeps 0.365 ns at
-the switch drivers' inputs against the interface bench's setup and hold. The power goal, analog
-and logic together, is 3.41 + 1.85 = 5.27 mW against 8 mW.
+Every figure above comes from one clean-clone run of `bash .ci/run` on commit fcecdf5 (an empty
+HOME, CI=true, the distribution's python3, the shared documents beside the clone), which runs
+`make test` and so `signoff run` on every configuration (build/signoff/*/spec/values.csv).
+That run took 2989 s (50 min) and 367 CPU min on 8 cores and exited 0:
+428 tests passed with 1 listed miss, the 13 logic tests passed, the array and the reload
+ended SIGNOFF PASS and the converter SIGNOFF OPEN, with only the goal model_tone_hd2_delta_db
+(-3.94 dB against -3) open in `signoff/pending`; all four of the converter's planted
+faults were caught. The design notes give each bench's CPU time (Run times). The logic meets
+its 4 ns clock at both Liberty corners and keeps 0.365 ns at the switch drivers' inputs
+against the interface bench's setup and hold. The power goal, analog and logic together, is
+3.41 + 1.85 = 5.27 mW against 8 mW.
 Transistor figures are on the extracted array (capacitance only) with the other blocks as
 schematics. Model figures come from the real-number model with parameters read at ports from the
 same netlist, corner and seed. Rows not met stand in `signoff/pending`, which CI prints.
@@ -139,11 +140,13 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic, Netgen and the IHP kit
 | main job: the whole converter at typical, a trim and then the tone | `make main` |
 | tests: the project's own tests, then the whole sign-off | `make test` |
 
-`.ci/run` installs the Python packages and calls `make test`. One bench at one corner runs
+`.ci/run` installs numpy and pytest into a virtual environment of its own and calls
+`make test`. `make signoff` starts the reload configuration first, on one core, beside the
+others, because it holds the converter's longest run. One bench at one corner runs
 with `make sim BENCH=function CORNER=slow`. `make plots RUN=FOLDER` redraws the datasheet's
 plots from the run folders of a sign-off run (it needs matplotlib, which CI does not install). `make crossed` runs each block's shortest bench at
-the crossed corners, and `make reload-seed SEED=1` the reload bench with mismatch; neither is
-part of CI.
+the crossed corners, `make iref` the function bench with IREF 10% low and high, and
+`make reload-seed SEED=1` the reload bench with mismatch; none of them is part of CI.
 
 The project needs the `signoff` command, the sign-off that every landing must pass. Its last
 line decides: only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that
@@ -175,5 +178,5 @@ failed stands in `signoff/pending`.
 | benches/ | the sign-off benches, their generators and post scripts, and block design benches |
 | measure/ | INL and DNL, settling, SFDR and unit ratios, used by the benches |
 | tests/ | tests of the measurements and post scripts, logic testbenches, planted faults |
-| signoff/ | the configurations (the converter and the drawn array), the locked limits and the open items |
+| signoff/ | the configurations (the converter, its reload run and the drawn array), the locked limits and the open items |
 | doc/ | the datasheet, design notes, the design review and the plot script |

@@ -53,7 +53,8 @@ each hold gave 67.1 dBc, which is the limit of a 10-bit -1 dBFS tone, so the sta
 clean and the error was a transition error that grows with the size of the code step. The cause
 was in the driver latch: Y was made from X by an inverter, so the P switch gates moved a gate
 delay after the N gates. Both latch nodes now come through their own transmission gate, and the
-whole tone gives 68.0 dBc at 3.40 mW in the sign-off run of this version (tone bench at tt).
+whole tone then gave 68.0 dBc at 3.40 mW (tone bench at tt). The present design gives
+70.1 dBc at 3.41 mW in the CI run of commit fcecdf5.
 
 **Settling at the slow corner missed 3 ns (first cut).** A full-scale step was within 0.5 LSB about 2.5 ns
 after the falling CLK edge, but every later CLK edge kicked the output by about 0.5 LSB, so the
@@ -246,6 +247,23 @@ as a weaker cascode; the function error there is 0.28 LSB, within the 1.0 LSB li
 The replica step bench ran at the locked corners only, and the startup, tone and linearity
 benches were not run at the crossings, because they take 15 to 35 CPU minutes each.
 
+**IREF 10% off.** `make iref` runs the function bench with IREF at 56.25 and 68.75 uA at the
+three locked corners and at vdda_low, where the outputs have the least headroom (extracted
+array, without mismatch, 52 CPU min):
+
+| Corner | error_lsb at 56.25 uA | at 62.5 uA | at 68.75 uA |
+|---|---|---|---|
+| tt | 0.216 | 0.195 | 0.183 |
+| slow | 0.197 | 0.191 | 0.188 |
+| fast | 0.424 | 0.383 | 0.350 |
+| vdda_low | 0.313 | 0.276 | 0.259 |
+
+The 62.5 uA column is the CI run of commit fcecdf5 and, for vdda_low, the table above. The
+error falls a little as IREF rises at every corner, so 10% more output swing costs no
+headroom that the sine can see, and every figure stays under the 1.0 LSB limit. The bench
+runs without a trim, so its error carries the carry step of the bias ratio; why the error
+moves a little with IREF was not looked into.
+
 ## Comparator
 
 **The SR latch sat metastable after the operating point.** With the StrongARM in reset both
@@ -337,33 +355,86 @@ the decks use `tran 1n`.
 
 ## Run times
 
-Time of each run in the clean-clone CI run of commit 288213b (`bash .ci/run`, 4792 s), read as
-the wall time from each run folder's first file to its last (links left out). Every ngspice run
-is one thread, but at times more runs than the eight cores were going, so a wall time can be
-longer than the run's CPU time.
+CI stops at 120 minutes, and a run on a busy machine has taken 101, so whole CI is held within
+60 minutes on 8 cores. A clock cycle of the whole converter costs about 6.5 CPU seconds whatever
+its period, so the time comes from how many cycles each bench simulates and from when the
+longest runs start, not from tolerances.
 
-| Bench | Corner | Wall time of one run | Budget |
-|---|---|---|---|
-| linearity | tt, slow, fast, two seeds each | 32.8 to 34.2 min | 35 min with the drawn array |
-| reload | tt | 41.8 min (CPU printed by the bench: trim 18.3, cold sweep 11.0, hot sweep 11.6) | its own `minutes` |
-| tone | tt | 25.1 min | |
-| startup | tt, slow, fast | 15.8 to 16.1 min | |
-| function | tt, slow, fast | 6.3 to 7.5 min | |
-| settling | tt, slow, fast | 3.5 to 4.0 min (20 ps step) | |
-| replica_step | tt, slow, fast | 2.1 to 2.4 min | |
-| interface | tt, slow, fast | 2.0 to 2.4 min | |
-| units | tt (30 seeds), and tt, slow, fast nominal | a few seconds each | |
-| model | tt, slow, fast, 7 seeds each | 2.6 to 3.3 min | |
-| model_tone | tt | 2.2 min | |
-| logic | none | 0.5 min | |
-| flow | none | 8.8 min on two cores | |
-| array configuration | DRC, LVS, extraction, ratio bench and the layout fault | 30 s | |
+**The reload run set the end of CI.** In the clean-clone run of commit 288213b (80 min, about
+450 CPU min) every other run had ended by 55 min, but the reload run, a trim and two sweeps one
+after another (42 min), started 36 min in. signoff starts the runs of a configuration in the
+order of its rows, and the locked rows come first: the six linearity runs held six cores for
+33 min while the other two worked through the 21 model runs, the tone, the flow and the
+function runs, and our rows waited behind all of them. Putting the reload's rows first among
+ours did not move it. The reload rows now have a configuration of their own
+(signoff/reload.toml, the same bench, cells and rows), which `make signoff` starts first, on
+one core, beside the others.
 
-The linearity runs and the first model runs started together, the settling, tone, function and
-flow runs 31 to 34 min in, as the model runs freed their cores, and the reload run 36 min in,
-after the units runs, and it set the end. The reload's rows now come first among our own, which did not move
-it ahead of the specification's rows (linearity, model, settling, tone, flow, function, units).
-The whole run took 4792 s (80 min).
+**Cuts, with no tolerance, sample or row changed.**
+- Startup: 23.5 us at a 1 ns step took 16 CPU min a corner. Nothing switches between the IREF
+  ramp and CLK's start, so the step may now grow to 10 ns there (2,200 steps instead of
+  22,000). From CLK's start a source with a corner every nanosecond holds it to 1 ns, because
+  the logic bridge cuts longer steps short. CLK now starts six cycles ahead of TRIM instead of
+  twenty. A corner takes 4.5 CPU min, and settle_us came out within 0.002 us of the old figures
+  (0.613, 0.505 and 0.720 us at tt, slow and fast).
+- Model: the transistor step deck (81 of the 138 s of a run at tt) fits the transition charges,
+  which reach only the spectrum, and the SFDR rows are judged with slow-corner parameters alone.
+  The bench runs the step deck and the tone only at the slow corner. INL, DNL, the untrimmed
+  figures, the trim and the carry step came out exactly the same without the charges (tt and
+  slow, two seeds each), and a tt or fast run takes under a minute.
+- Solver, for the reload configuration only: KLU in place of Sparse. The model's step deck took
+  87 s instead of 101 s with the same 2,156 time points and currents equal to within 1e-13 A,
+  the function bench 284 s instead of 301 s with the same error, and the reload and slow
+  linearity runs by hand gave the same figures to the last digit. Under KLU the comparator
+  noise deck's .noise gives no result at all, so that deck names Sparse whatever the
+  configuration's solver, and reads the same 67.3 uV (slow sample 1).
+
+**KLU and an earlier trimmed sweep stopped a linearity run.** The first clean-clone CI run of
+this work (commit 31e0dec, 43 min, 317 CPU min) ran the converter on KLU with the trimmed sweep
+148 cycles after TRIM instead of 152. Linearity slow sample 2 trimmed normally and then stopped
+at 13.38 us, in the trimmed sweep, with "timestep too small" at the calibration DAC's bit 0 node
+(xdut.xcore.cb0, the stack of four long devices at 0.5 uA that looser tolerances once stopped,
+Simulation time above). The bench tries a run again only after the bridge's "cause unrecorded"
+stop, so the row failed. The same sample had run through with KLU and 152 cycles by hand: the
+solver and the time grid each take another numerical path past that weak node. The converter's
+configuration is back on Sparse with 152 cycles, so its linearity runs repeat those of the
+288213b run, which passed in one attempt each. The reload configuration keeps KLU with 152
+cycles, with which it ran through by hand (and with 148 cycles in that CI run).
+
+**The step deck keeps its 20 ps step.** At a 40 ps maximum step it ran in about half the time,
+but the fitted charges moved by 11 to 37% (slow sample 1), so we kept 20 ps.
+
+CPU time of each bench in the clean-clone CI run of commit fcecdf5, read by sampling every
+process's CPU time and working folder under /proc every 2 s during the run (a script outside
+the project), and summed over each run folder's processes:
+
+| Bench | Configuration | Runs | CPU min a run | CPU min in all |
+|---|---|---|---|---|
+| linearity | nuncal | 6 | 32.0 to 33.7 | 196.4 |
+| reload | reload | 1 | 36.8 | 36.8 |
+| model | nuncal | 21 | 0.5 to 3.1 | 28.1 |
+| tone | nuncal | 1 | 24.2 | 24.2 |
+| function | nuncal | 3 | 5.9 to 6.7 | 18.9 |
+| startup | nuncal | 3 | 4.5 to 4.8 | 14.1 |
+| flow | nuncal | 1 | 11.1 | 11.1 |
+| settling | nuncal | 3 | 3.3 to 3.9 | 10.9 |
+| replica_step | nuncal | 3 | 2.0 to 2.2 | 6.2 |
+| interface | nuncal | 3 | 1.8 to 2.2 | 5.9 |
+| model_tone | nuncal | 1 | 2.1 | 2.1 |
+| units | nuncal | 33 | 0.0 to 0.1 | 1.5 |
+| logic | nuncal | 1 | 0.5 | 0.5 |
+| planted faults | nuncal | 4 | | 3.1 |
+| DRC, LVS, extraction, tests, builds | all | | | 2.1 |
+| all | | | | 361.8 |
+
+The run took 2989 s (50 min) of wall time and 367 CPU min by `time` around `.ci/run`; the
+table's sum (362 CPU min) misses the last 2 s of each process and processes shorter than that.
+The six linearity runs had ended 40 min in, the reload, which ran beside the converter's
+configuration from the start, 43 min in, and the converter's last bench 48 min in; its planted
+faults and the reports took the rest. The wall time holds 10 minutes inside the 60-minute
+target. The plan's aim of 350 CPU minutes is missed by 17. The first CI run of this work, with
+KLU for the converter too, took 317 CPU min, but one of its linearity runs stopped 0.8 us
+before its end (above), so that figure reads somewhat low.
 
 ## Reload with mismatch
 
@@ -569,7 +640,7 @@ router on two threads does not place every cell the same way twice.
 - SYNTH_HDL_FRONTEND = slang, the SystemVerilog reader built into Yosys.
 - SYNTH_ARGS empty: with -noabc (the machine note's choice for sky130hd adders) synthesis of the earlier logic gave 2,988 cells and -1.37 ns at the floorplan, without it 2,810 cells and -1.27 ns. ABC_AREA = 1 gave 3,515 cells and -1.64 ns.
 - TNS_END_PERCENT = 5 and SKIP_LAST_GASP = 1: set while the trim engine missed by 2.5 ns, when full repair only buffered its paths and took 90 s at the tree and 150 s after global routing. The pipelined logic leaves little to repair.
-- CORE_UTILIZATION = 35, PLACE_DENSITY = 0.65, CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and _DETAIL_PLACEMENT = 2: two free sites beside each cell (and 35% utilisation rather than 45%) cut the router's first pass from 5.0 to 3.1 min.
+- CORE_UTILIZATION = 35, PLACE_DENSITY = 0.65, CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and _DETAIL_PLACEMENT = 2: two free sites beside each cell (and a utilisation target of 35% rather than 45%) cut the router's first pass from 5.0 to 3.1 min. After repair the routed core holds 30,981 um^2 of cells in 80,832 um^2 (38%, flow bench of the CI run of commit fcecdf5).
 - MAKE_TRACKS (flow/make_tracks.tcl): 0.48 um across and 0.42 um up on Metal1 to Metal5, the cells' grid; with the platform's tracks pin access met 6,192 pins and many more patterns.
 - FASTROUTE_TCL (flow/fastroute.tcl): layer adjustment 0.6 on Metal2 to Metal5. On the earlier logic the detailed route took 11 min at 0.3, 6 min at 0.5 and 5 min at 0.7, and at 0.8 the global route overflowed. With the one-hot decoder the core is smaller, and 0.7 overflowed by two edges (GRT-0116, Metal4 and Metal5, a run by hand); at 0.6 the global route has no overflow.
 - CTS_CLUSTER_SIZE = 8 and CTS_BUF_DISTANCE = 100 (Liberty's fanout limit of 8 binds the tree), CTS_BUF_LIST = sg13g2_buf_4: left to itself the tree builder used sg13g2_buf_16 throughout, whose 85 buffers drew 1.5 mW of 4.4 mW; with sg13g2_buf_4 the tree draws 0.45 mW.
