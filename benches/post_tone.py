@@ -45,8 +45,6 @@ def main():
     start = make_decks.tone_record_start()
     count = make_decks.TONE_COUNT
     samples = tone_samples(record["time"], record["out"], start, count)
-    power = supply_power_mw(record["time"], record["current_a"], record["current_d"], vdd, vddd,
-                            start, count * PERIOD)
     idle = np.zeros_like(record["current_a"])
     power_vdda = supply_power_mw(record["time"], record["current_a"], idle, vdd, vddd, start, count * PERIOD)
     power_vddd = supply_power_mw(record["time"], idle, record["current_d"], vdd, vddd, start, count * PERIOD)
@@ -55,7 +53,7 @@ def main():
     print_figure("sfdr_dbc", sfdr_dbc(samples, cycles))
     print_figure("hd2_dbc", harmonic_dbc(samples, cycles, 2))
     print_figure("hd3_dbc", harmonic_dbc(samples, cycles, 3))
-    print_figure("power_mw", power)
+    print_figure("power_mw", power_vdda + power_vddd)
     print_figure("power_vdda_mw", power_vdda)
     print_figure("power_vddd_mw", power_vddd)
 
