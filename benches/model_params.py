@@ -27,6 +27,10 @@ UNIT_CURRENT = 2e-3 / 1024
 TRIM_NODE_CURRENT = 80 * UNIT_CURRENT      # REF and pedestal, the balance point of a search
 MSB_SWITCH_UM = 16.0
 
+# source ports between the array or the calibration DAC and the switch row
+SOURCE_PORTS = ([f"CM{u}" for u in range(1, UNITS + 1)] + [f"CL{b}" for b in range(BITS)]
+                + [f"CB{b}" for b in range(CAL_BITS)])
+
 # Logic outputs into the kit buffers, in the macro's order
 LOGIC_OUTPUTS = ([f"msb_d{u}" for u in range(15, 0, -1)] + [f"msb_t{u}" for u in range(15, 0, -1)]
                  + [f"lsb_d{b}" for b in range(5, -1, -1)] + ["lsb_t"]
@@ -57,24 +61,25 @@ def static_macro(levels):
 
 
 def ports_core():
-    """nuncal_core with a zero-volt source in each source's wire, same instances, same order."""
+    """nuncal_core with a zero-volt source in each source's wire to the switch row, same
+    instances, same order. The whole source current passes the switch that is on, so the
+    current at its common-source port is the current that the output receives."""
     lines = []
     for line in (ROOT / "spice/nuncal_core.spice").read_text().splitlines():
         fields = line.split()
         name = fields[0].upper() if fields else ""
-        if re.match(r"XSW[MLC]\d+$", name):
-            # the cell's OUTP wire, and its trim node through a load of its own
-            fields[2] = f"P_{name}"
-            lines.append(" ".join(fields))
-            lines.append(f"VAM_{name} P_{name} OUTP 0")
-        elif name == "XARRAY":
+        if name == "XARRAY":
             fields[fields.index("TRIMN")] = "TRIMN_DUMMY"
+            fields[1:22] = [f"A_{port}" for port in fields[1:22]]
             lines.append(" ".join(fields))
+            lines += [f"VAM_{port} A_{port} {port} 0" for port in SOURCE_PORTS[:UNITS + BITS]]
             lines.append("VAM_DUMMY TRIMN_DUMMY TRIMN 0")
         elif name == "XCALDAC":
             fields[fields.index("OUTN")] = "N_QUARTER"
             fields[fields.index("TRIMN")] = "TRIMN_PEDESTAL"
+            fields[1:8] = [f"A_{port}" for port in fields[1:8]]
             lines.append(" ".join(fields))
+            lines += [f"VAM_{port} A_{port} {port} 0" for port in SOURCE_PORTS[UNITS + BITS:]]
             lines.append("VAM_QUARTER N_QUARTER OUTN 0")
             lines.append("VAM_PEDESTAL TRIMN_PEDESTAL TRIMN 0")
         elif name == "XCMP":
@@ -134,13 +139,11 @@ def ports_deck(settings=""):
     the output capacitance of both sides."""
     levels = {name: 1 for name in LOGIC_OUTPUTS if name.startswith(("msb_d", "lsb_d", "cal_d"))}
     levels["cmp_en"] = 1
-    cells = ([f"XSWM{u}" for u in range(1, UNITS + 1)] + [f"XSWL{b}" for b in range(BITS)]
-             + [f"XSWC{b}" for b in range(CAL_BITS)])
     readout = []
     for level in ("high", "low"):
-        for cell in cells:
-            readout.append(f"let current = -i(v.xdut.xcore.vam_{cell.lower()})")
-            readout.append(f'echo "{cell.lower()}_{level} = $&current"')
+        for port in SOURCE_PORTS:
+            readout.append(f"let current = -i(v.xdut.xcore.vam_{port.lower()})")
+            readout.append(f'echo "{port.lower()}_{level} = $&current"')
         for extra in ("dummy", "quarter", "pedestal"):
             readout.append(f"let current = -i(v.xdut.xcore.vam_{extra})")
             readout.append(f'echo "{extra}_{level} = $&current"')
@@ -333,9 +336,9 @@ def run_ngspice(workdir, name, deck):
 
 def port_parameters(output):
     """Model parameters from the ports deck's log."""
-    cells = ([("i_msb", u, f"xswm{u}") for u in range(1, UNITS + 1)]
-             + [("i_lsb", b, f"xswl{b}") for b in range(BITS)]
-             + [("i_cal", b, f"xswc{b}") for b in range(CAL_BITS)])
+    cells = ([("i_msb", u, f"cm{u}") for u in range(1, UNITS + 1)]
+             + [("i_lsb", b, f"cl{b}") for b in range(BITS)]
+             + [("i_cal", b, f"cb{b}") for b in range(CAL_BITS)])
     extras = [("i_dummy", 0, "dummy"), ("i_quarter", 0, "quarter"), ("i_pedestal", 0, "pedestal")]
     names = ["v_high", "v_low", "r_trim", "balance_current", "c_core_p", "c_core_n"]
     names += [f"{cell}_{level}" for _, _, cell in cells + extras for level in ("high", "low")]

@@ -22,7 +22,7 @@ def test_port_parameters_from_a_ports_log():
 
 
 def test_missing_current_fails():
-    with pytest.raises(ValueError, match="xswm7_low"):
+    with pytest.raises(ValueError, match="cm7_low"):
         port_parameters((CASES / "ports_missing.log").read_text())
 
 
