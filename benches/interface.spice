@@ -3,73 +3,74 @@
 * supplies
 VA VDDA 0 {vdd}
 VD VDDD 0 {vddd}
-VHIGH HIGH 0 {vddd}
 
 * baseband filter inputs, with the core's wire estimate
 ROUTP VDDA OUTP 100
 COUTP OUTP 0 2p
-CWOP OUTP 0 80f
+CWOP OUTP 0 20f
 ROUTN VDDA OUTN 100
 COUTN OUTN 0 2p
-CWON OUTN 0 80f
+CWON OUTN 0 20f
+
+* comparator trim loads, with the core's wire estimate
+* The comparator's 1.2 kOhm loads through its chop switches hold the trim nodes near VDDA.
+RTRIMP VDDA TRIMP 1.2k
+CWTP TRIMP 0 20f
+RTRIMN VDDA TRIMN 1.2k
+CWTN TRIMN 0 20f
 
 * clock, normal mode
 VCLK SCLK 0 PULSE(0 {vddd} 0.5n 50p 50p 1.95n 4n)
 RCLK SCLK CLK 50
-XCLK CLK 0 CKD CKDB STROBE VDDD 0 clock_buffer
-CWCK CKD 0 70f
-CWCB CKDB 0 70f
 CWST STROBE 0 20f
 
 * tested data, at the logic's output ports
 * Each source moves 0 to 1 and is scaled to VDDD, so that the control block can rewrite its
-* edges as plain numbers. The edges are 80 ps, as at the cosimulation's output bridge.
-VQM1 SQM1 0 PWL(0 0 1n 0 1.08n 0 3n 0 3.08n 0)
-EQM1 QM1 0 SQM1 0 {vddd}
-XBUFM1 DM1 QM1 VDDD 0 sg13g2_buf_1
-VQL0 SQL0 0 PWL(0 0 1n 0 1.08n 0 3n 0 3.08n 0)
-EQL0 QL0 0 SQL0 0 {vddd}
-XBUFL0 DL0 QL0 VDDD 0 sg13g2_buf_1
-VQC0 SQC0 0 PWL(0 0 1n 0 1.08n 0 3n 0 3.08n 0)
-EQC0 QC0 0 SQC0 0 {vddd}
-XBUFC0 DC0 QC0 VDDD 0 sg13g2_buf_1
+* edges as plain numbers. The edges are 80 ps, as at the cosimulation's output bridge. One
+* port drives every cell of a class, each through its own kit buffer.
+VQM SQM 0 PWL(0 0 1n 0 1.08n 0 3n 0 3.08n 0)
+EQM QM 0 SQM 0 {vddd}
+VQL SQL 0 PWL(0 0 1n 0 1.08n 0 3n 0 3.08n 0)
+EQL QL 0 SQL 0 {vddd}
+VQC SQC 0 PWL(0 0 1n 0 1.08n 0 3n 0 3.08n 0)
+EQC QC 0 SQC 0 {vddd}
 
-* switch cells, sized as in the core
-* One cell of each class is tested: MSB unit 1, LSB bit 0 and calibration DAC bit 0. Bit 0 of
-* each binary class has the narrowest driver and the smallest switch gates, so data that
-* slips through a closing latch moves its gates furthest and it sets the class's hold. The
-* other cells hold units 2 to 7, LSB bits 1 to 5 and calibration bit 6, near mid-scale with
-* word 64. Their trim switches stay off in normal mode, so every trim drain goes to VDDA.
-XSWM1 CM1 OUTP OUTN VDDA DM1 0 CKD CKDB VDDD 0 switch_cell wsw=16u drv=1
-XSWM2 CM2 OUTP OUTN VDDA HIGH 0 CKD CKDB VDDD 0 switch_cell wsw=16u drv=1
-XSWM3 CM3 OUTP OUTN VDDA HIGH 0 CKD CKDB VDDD 0 switch_cell wsw=16u drv=1
-XSWM4 CM4 OUTP OUTN VDDA HIGH 0 CKD CKDB VDDD 0 switch_cell wsw=16u drv=1
-XSWM5 CM5 OUTP OUTN VDDA HIGH 0 CKD CKDB VDDD 0 switch_cell wsw=16u drv=1
-XSWM6 CM6 OUTP OUTN VDDA HIGH 0 CKD CKDB VDDD 0 switch_cell wsw=16u drv=1
-XSWM7 CM7 OUTP OUTN VDDA HIGH 0 CKD CKDB VDDD 0 switch_cell wsw=16u drv=1
-XSWM8 CM8 OUTP OUTN VDDA 0 0 CKD CKDB VDDD 0 switch_cell wsw=16u drv=1
-XSWM9 CM9 OUTP OUTN VDDA 0 0 CKD CKDB VDDD 0 switch_cell wsw=16u drv=1
-XSWM10 CM10 OUTP OUTN VDDA 0 0 CKD CKDB VDDD 0 switch_cell wsw=16u drv=1
-XSWM11 CM11 OUTP OUTN VDDA 0 0 CKD CKDB VDDD 0 switch_cell wsw=16u drv=1
-XSWM12 CM12 OUTP OUTN VDDA 0 0 CKD CKDB VDDD 0 switch_cell wsw=16u drv=1
-XSWM13 CM13 OUTP OUTN VDDA 0 0 CKD CKDB VDDD 0 switch_cell wsw=16u drv=1
-XSWM14 CM14 OUTP OUTN VDDA 0 0 CKD CKDB VDDD 0 switch_cell wsw=16u drv=1
-XSWM15 CM15 OUTP OUTN VDDA 0 0 CKD CKDB VDDD 0 switch_cell wsw=16u drv=1
+XBUFM1 DM1 QM VDDD 0 sg13g2_buf_1
+XBUFM2 DM2 QM VDDD 0 sg13g2_buf_1
+XBUFM3 DM3 QM VDDD 0 sg13g2_buf_1
+XBUFM4 DM4 QM VDDD 0 sg13g2_buf_1
+XBUFM5 DM5 QM VDDD 0 sg13g2_buf_1
+XBUFM6 DM6 QM VDDD 0 sg13g2_buf_1
+XBUFM7 DM7 QM VDDD 0 sg13g2_buf_1
+XBUFM8 DM8 QM VDDD 0 sg13g2_buf_1
+XBUFM9 DM9 QM VDDD 0 sg13g2_buf_1
+XBUFM10 DM10 QM VDDD 0 sg13g2_buf_1
+XBUFM11 DM11 QM VDDD 0 sg13g2_buf_1
+XBUFM12 DM12 QM VDDD 0 sg13g2_buf_1
+XBUFM13 DM13 QM VDDD 0 sg13g2_buf_1
+XBUFM14 DM14 QM VDDD 0 sg13g2_buf_1
+XBUFM15 DM15 QM VDDD 0 sg13g2_buf_1
 
-XSWL0 CL0 OUTP OUTN VDDA DL0 0 CKD CKDB VDDD 0 switch_cell wsw=0.25u drv=0.015625
-XSWL1 CL1 OUTP OUTN VDDA HIGH 0 CKD CKDB VDDD 0 switch_cell wsw=0.5u drv=0.03125
-XSWL2 CL2 OUTP OUTN VDDA HIGH 0 CKD CKDB VDDD 0 switch_cell wsw=1u drv=0.0625
-XSWL3 CL3 OUTP OUTN VDDA HIGH 0 CKD CKDB VDDD 0 switch_cell wsw=2u drv=0.125
-XSWL4 CL4 OUTP OUTN VDDA HIGH 0 CKD CKDB VDDD 0 switch_cell wsw=4u drv=0.25
-XSWL5 CL5 OUTP OUTN VDDA HIGH 0 CKD CKDB VDDD 0 switch_cell wsw=8u drv=0.5
+XBUFL0 DL0 QL VDDD 0 sg13g2_buf_1
+XBUFL1 DL1 QL VDDD 0 sg13g2_buf_1
+XBUFL2 DL2 QL VDDD 0 sg13g2_buf_1
+XBUFL3 DL3 QL VDDD 0 sg13g2_buf_1
+XBUFL4 DL4 QL VDDD 0 sg13g2_buf_1
+XBUFL5 DL5 QL VDDD 0 sg13g2_buf_1
 
-XSWC0 CB0 OUTP OUTN VDDA DC0 0 CKD CKDB VDDD 0 switch_cell wsw=0.15u drv=0.00390625
-XSWC1 CB1 OUTP OUTN VDDA 0 0 CKD CKDB VDDD 0 switch_cell wsw=0.15u drv=0.0078125
-XSWC2 CB2 OUTP OUTN VDDA 0 0 CKD CKDB VDDD 0 switch_cell wsw=0.25u drv=0.015625
-XSWC3 CB3 OUTP OUTN VDDA 0 0 CKD CKDB VDDD 0 switch_cell wsw=0.5u drv=0.03125
-XSWC4 CB4 OUTP OUTN VDDA 0 0 CKD CKDB VDDD 0 switch_cell wsw=1u drv=0.0625
-XSWC5 CB5 OUTP OUTN VDDA 0 0 CKD CKDB VDDD 0 switch_cell wsw=2u drv=0.125
-XSWC6 CB6 OUTP OUTN VDDA HIGH 0 CKD CKDB VDDD 0 switch_cell wsw=4u drv=0.25
+XBUFC0 DC0 QC VDDD 0 sg13g2_buf_1
+XBUFC1 DC1 QC VDDD 0 sg13g2_buf_1
+XBUFC2 DC2 QC VDDD 0 sg13g2_buf_1
+XBUFC3 DC3 QC VDDD 0 sg13g2_buf_1
+XBUFC4 DC4 QC VDDD 0 sg13g2_buf_1
+XBUFC5 DC5 QC VDDD 0 sg13g2_buf_1
+XBUFC6 DC6 QC VDDD 0 sg13g2_buf_1
+
+* switch row, normal mode
+* Every trim input and CMP_EN are low. The instance stays on one line, because signoff renames
+* probes into an extracted cell (xrow.xswm1.gp to xrow.xswm1_gp) only where the cell's name
+* stands on the instance's first line.
+XROW OUTP OUTN TRIMP TRIMN CM1 CM2 CM3 CM4 CM5 CM6 CM7 CM8 CM9 CM10 CM11 CM12 CM13 CM14 CM15 CL0 CL1 CL2 CL3 CL4 CL5 CB0 CB1 CB2 CB3 CB4 CB5 CB6 DM1 DM2 DM3 DM4 DM5 DM6 DM7 DM8 DM9 DM10 DM11 DM12 DM13 DM14 DM15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 DL0 DL1 DL2 DL3 DL4 DL5 0 DC0 DC1 DC2 DC3 DC4 DC5 DC6 0 0 0 0 0 0 0 CLK 0 STROBE VDDD 0 switch_row
 
 * unit currents
 * Ideal sinks stand in for the array and the calibration DAC, each at its unit's DC current.
@@ -142,8 +143,10 @@ option noopiter
 * With trtol at its default of 7, the gates' crossing moved by up to 10 ps between trials
 * with equally early data, as much as the setup criterion. At 1 it moves by under 2 ps.
 option trtol=1
-save v(vddd) v(clk) v(ckd) v(qm1) v(ql0) v(qc0)
-+ v(xswm1.gp) v(xswm1.gn) v(xswl0.gp) v(xswl0.gn) v(xswc0.gp) v(xswc0.gn)
+save v(vddd) v(clk) v(xrow.ckd) v(qm) v(ql) v(qc)
+save v(xrow.xswm1.gp) v(xrow.xswm1.gn) v(xrow.xswm2.gp) v(xrow.xswm2.gn) v(xrow.xswm3.gp) v(xrow.xswm3.gn) v(xrow.xswm4.gp) v(xrow.xswm4.gn) v(xrow.xswm5.gp) v(xrow.xswm5.gn) v(xrow.xswm6.gp) v(xrow.xswm6.gn) v(xrow.xswm7.gp) v(xrow.xswm7.gn) v(xrow.xswm8.gp) v(xrow.xswm8.gn) v(xrow.xswm9.gp) v(xrow.xswm9.gn) v(xrow.xswm10.gp) v(xrow.xswm10.gn) v(xrow.xswm11.gp) v(xrow.xswm11.gn) v(xrow.xswm12.gp) v(xrow.xswm12.gn) v(xrow.xswm13.gp) v(xrow.xswm13.gn) v(xrow.xswm14.gp) v(xrow.xswm14.gn) v(xrow.xswm15.gp) v(xrow.xswm15.gn)
+save v(xrow.xswl0.gp) v(xrow.xswl0.gn) v(xrow.xswl1.gp) v(xrow.xswl1.gn) v(xrow.xswl2.gp) v(xrow.xswl2.gn) v(xrow.xswl3.gp) v(xrow.xswl3.gn) v(xrow.xswl4.gp) v(xrow.xswl4.gn) v(xrow.xswl5.gp) v(xrow.xswl5.gn)
+save v(xrow.xswc0.gp) v(xrow.xswc0.gn) v(xrow.xswc1.gp) v(xrow.xswc1.gn) v(xrow.xswc2.gp) v(xrow.xswc2.gn) v(xrow.xswc3.gp) v(xrow.xswc3.gn) v(xrow.xswc4.gp) v(xrow.xswc4.gn) v(xrow.xswc5.gp) v(xrow.xswc5.gn) v(xrow.xswc6.gp) v(xrow.xswc6.gn)
 
 * search settings
 * Vectors made after the first tran belong to that run's plot and vanish with the next one,
@@ -156,22 +159,37 @@ let shift_limit = 10e-12
 let glitch_limit = 0.1
 let edge = 80e-12
 let missing = -1e30
-foreach cell m1 l0 c0
-  let setup_pass_{$cell} = 0
-  let setup_fail_{$cell} = 0
-  let hold_pass_{$cell} = 0
-  let hold_fail_{$cell} = 0
-  let setup_{$cell} = 0
-  let hold_{$cell} = 0
-  let gp_ref_{$cell} = 0
-  let gn_ref_{$cell} = 0
+let lowest_m = 1
+let highest_m = 15
+let lowest_l = 0
+let highest_l = 5
+let lowest_c = 0
+let highest_c = 6
+foreach class m l c
+  let setup_pass_{$class} = 0
+  let setup_fail_{$class} = 0
+  let hold_pass_{$class} = 0
+  let hold_fail_{$class} = 0
+  let setup_{$class} = 0
+  let hold_{$class} = 0
+  let lowest = lowest_{$class}
+  let highest = highest_{$class}
+  foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    if $index >= lowest and $index <= highest
+      let gp_ref_{$class}{$index} = 0
+      let gn_ref_{$class}{$index} = 0
+    end
+  end
 end
 
 * nominal CLK pin crossings: rising at 0.525 ns, falling at 2.525 ns, rising at 4.525 ns
 let fall_one = 2.525e-9
 let rise_two = 4.525e-9
 
-* bisection, three cells side by side, once for each data polarity
+* bisection, one for each class, once for each data polarity
+* Every cell of a class takes the class's data edge, as the logic launches them on one edge,
+* and a trial passes only if every cell of the class passes. Each search therefore closes on
+* the class's worst cell of the drawn row, wherever it sits, with three data edges a trial.
 * Setup: the data moves at fall_one - setup and the latch opens on it. The gates' crossing is
 * held against trial 0, where the data comes 0.5 ns early, and each later trial halves the
 * setup bracket. Hold: the data moves back at rise_two + hold, and the latched gates must
@@ -179,31 +197,31 @@ let rise_two = 4.525e-9
 * hold bracket. Both brackets end 3.9 ps wide.
 foreach polarity 0 1
   let level = $polarity
-  foreach cell m1 l0 c0
-    let setup_pass_{$cell} = 0.1e-9
-    let setup_fail_{$cell} = -0.4e-9
-    let hold_pass_{$cell} = 0.75e-9
-    let hold_fail_{$cell} = -0.25e-9
+  foreach class m l c
+    let setup_pass_{$class} = 0.1e-9
+    let setup_fail_{$class} = -0.4e-9
+    let hold_pass_{$class} = 0.75e-9
+    let hold_fail_{$class} = -0.25e-9
   end
 
   let trial = 0
   while trial < trials
 
     * data edges
-    foreach cell m1 l0 c0
+    foreach class m l c
       if trial = 0
-        let setup_{$cell} = early
+        let setup_{$class} = early
       else
-        let setup_{$cell} = (setup_pass_{$cell} + setup_fail_{$cell}) / 2
+        let setup_{$class} = (setup_pass_{$class} + setup_fail_{$class}) / 2
       end
-      let hold_{$cell} = (hold_pass_{$cell} + hold_fail_{$cell}) / 2
+      let hold_{$class} = (hold_pass_{$class} + hold_fail_{$class}) / 2
       let first = level
       let second = 1 - level
-      let setup_start = fall_one - setup_{$cell} - edge / 2
+      let setup_start = fall_one - setup_{$class} - edge / 2
       let setup_end = setup_start + edge
-      let hold_start = rise_two + hold_{$cell} - edge / 2
+      let hold_start = rise_two + hold_{$class} - edge / 2
       let hold_end = hold_start + edge
-      alter @vq{$cell}[pwl] = [ 0 $&first $&setup_start $&first $&setup_end $&second $&hold_start $&second $&hold_end $&first ]
+      alter @vq{$class}[pwl] = [ 0 $&first $&setup_start $&first $&setup_end $&second $&hold_start $&second $&hold_end $&first ]
     end
 
     tran 5p 5.8n 0 250p
@@ -220,79 +238,158 @@ foreach polarity 0 1
       quit 1
     end
 
-    foreach cell m1 l0 c0
+    * the row's nets under names that the loops can build
+    let ckd = v(xrow.ckd)
+    let gp_m1 = v(xrow.xswm1.gp)
+    let gn_m1 = v(xrow.xswm1.gn)
+    let gp_m2 = v(xrow.xswm2.gp)
+    let gn_m2 = v(xrow.xswm2.gn)
+    let gp_m3 = v(xrow.xswm3.gp)
+    let gn_m3 = v(xrow.xswm3.gn)
+    let gp_m4 = v(xrow.xswm4.gp)
+    let gn_m4 = v(xrow.xswm4.gn)
+    let gp_m5 = v(xrow.xswm5.gp)
+    let gn_m5 = v(xrow.xswm5.gn)
+    let gp_m6 = v(xrow.xswm6.gp)
+    let gn_m6 = v(xrow.xswm6.gn)
+    let gp_m7 = v(xrow.xswm7.gp)
+    let gn_m7 = v(xrow.xswm7.gn)
+    let gp_m8 = v(xrow.xswm8.gp)
+    let gn_m8 = v(xrow.xswm8.gn)
+    let gp_m9 = v(xrow.xswm9.gp)
+    let gn_m9 = v(xrow.xswm9.gn)
+    let gp_m10 = v(xrow.xswm10.gp)
+    let gn_m10 = v(xrow.xswm10.gn)
+    let gp_m11 = v(xrow.xswm11.gp)
+    let gn_m11 = v(xrow.xswm11.gn)
+    let gp_m12 = v(xrow.xswm12.gp)
+    let gn_m12 = v(xrow.xswm12.gn)
+    let gp_m13 = v(xrow.xswm13.gp)
+    let gn_m13 = v(xrow.xswm13.gn)
+    let gp_m14 = v(xrow.xswm14.gp)
+    let gn_m14 = v(xrow.xswm14.gn)
+    let gp_m15 = v(xrow.xswm15.gp)
+    let gn_m15 = v(xrow.xswm15.gn)
+    let gp_l0 = v(xrow.xswl0.gp)
+    let gn_l0 = v(xrow.xswl0.gn)
+    let gp_l1 = v(xrow.xswl1.gp)
+    let gn_l1 = v(xrow.xswl1.gn)
+    let gp_l2 = v(xrow.xswl2.gp)
+    let gn_l2 = v(xrow.xswl2.gn)
+    let gp_l3 = v(xrow.xswl3.gp)
+    let gn_l3 = v(xrow.xswl3.gn)
+    let gp_l4 = v(xrow.xswl4.gp)
+    let gn_l4 = v(xrow.xswl4.gn)
+    let gp_l5 = v(xrow.xswl5.gp)
+    let gn_l5 = v(xrow.xswl5.gn)
+    let gp_c0 = v(xrow.xswc0.gp)
+    let gn_c0 = v(xrow.xswc0.gn)
+    let gp_c1 = v(xrow.xswc1.gp)
+    let gn_c1 = v(xrow.xswc1.gn)
+    let gp_c2 = v(xrow.xswc2.gp)
+    let gn_c2 = v(xrow.xswc2.gn)
+    let gp_c3 = v(xrow.xswc3.gp)
+    let gn_c3 = v(xrow.xswc3.gn)
+    let gp_c4 = v(xrow.xswc4.gp)
+    let gn_c4 = v(xrow.xswc4.gn)
+    let gp_c5 = v(xrow.xswc5.gp)
+    let gn_c5 = v(xrow.xswc5.gn)
+    let gp_c6 = v(xrow.xswc6.gp)
+    let gn_c6 = v(xrow.xswc6.gn)
 
-      * setup: the gates' crossing between the two rising edges
-      let gp_cross = missing
-      let gn_cross = missing
-      meas tran gp_cross when v(xsw{$cell}.gp)=$&half cross=1 from=$&pin_rise_one to=$&pin_rise_two > /dev/null
-      meas tran gn_cross when v(xsw{$cell}.gn)=$&half cross=1 from=$&pin_rise_one to=$&pin_rise_two > /dev/null
-      if gp_cross = missing or gn_cross = missing
-        echo "error: $cell gates did not switch in trial $&trial"
-        quit 1
-      end
-      if trial = 0
-        let gp_ref_{$cell} = gp_cross
-        let gn_ref_{$cell} = gn_cross
-      end
-      let gp_shift = abs(gp_cross - gp_ref_{$cell})
-      let gn_shift = abs(gn_cross - gn_ref_{$cell})
-      if trial > 0
-        if gp_shift <= shift_limit and gn_shift <= shift_limit
-          let setup_pass_{$cell} = setup_{$cell}
-        else
-          let setup_fail_{$cell} = setup_{$cell}
-        end
-      end
+    foreach class m l c
+      let lowest = lowest_{$class}
+      let highest = highest_{$class}
+      let setup_passed = 1
+      let hold_passed = 1
 
-      * hold: the gates from the rising edge, or from the data edge if that came first
+      * hold counts from the rising edge, or from the data edge if that came first
       let data_back = missing
-      meas tran data_back when v(q{$cell})=$&half cross=2 > /dev/null
+      meas tran data_back when v(q{$class})=$&half cross=2 > /dev/null
       if data_back = missing
-        echo "error: $cell data edge missing in trial $&trial"
+        echo "error: class $class data edge missing in trial $&trial"
         quit 1
       end
       let hold_from = pin_rise_two
       if data_back < hold_from
         let hold_from = data_back
       end
-      let gp_base = missing
-      let gp_high = missing
-      let gp_low = missing
-      let gn_base = missing
-      let gn_high = missing
-      let gn_low = missing
-      meas tran gp_base find v(xsw{$cell}.gp) at=$&hold_from > /dev/null
-      meas tran gp_high max v(xsw{$cell}.gp) from=$&hold_from > /dev/null
-      meas tran gp_low min v(xsw{$cell}.gp) from=$&hold_from > /dev/null
-      meas tran gn_base find v(xsw{$cell}.gn) at=$&hold_from > /dev/null
-      meas tran gn_high max v(xsw{$cell}.gn) from=$&hold_from > /dev/null
-      meas tran gn_low min v(xsw{$cell}.gn) from=$&hold_from > /dev/null
-      if gp_base = missing or gp_high = missing or gp_low = missing or gn_base = missing or gn_high = missing or gn_low = missing
-        echo "error: $cell gate levels missing in trial $&trial"
-        quit 1
-      end
-      let gp_glitch = gp_high - gp_base
-      if gp_base - gp_low > gp_glitch
-        let gp_glitch = gp_base - gp_low
-      end
-      let gn_glitch = gn_high - gn_base
-      if gn_base - gn_low > gn_glitch
-        let gn_glitch = gn_base - gn_low
-      end
-      if gp_glitch <= glitch_max and gn_glitch <= glitch_max
-        let hold_pass_{$cell} = hold_{$cell}
-      else
-        let hold_fail_{$cell} = hold_{$cell}
+
+      foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        if $index >= lowest and $index <= highest
+
+          * setup: the gates' crossing between the two rising edges
+          let gp_cross = missing
+          let gn_cross = missing
+          meas tran gp_cross when gp_{$class}{$index}=$&half cross=1 from=$&pin_rise_one to=$&pin_rise_two > /dev/null
+          meas tran gn_cross when gn_{$class}{$index}=$&half cross=1 from=$&pin_rise_one to=$&pin_rise_two > /dev/null
+          if gp_cross = missing or gn_cross = missing
+            echo "error: {$class}{$index} gates did not switch in trial $&trial"
+            quit 1
+          end
+          if trial = 0
+            let gp_ref_{$class}{$index} = gp_cross
+            let gn_ref_{$class}{$index} = gn_cross
+          end
+          let gp_shift = abs(gp_cross - gp_ref_{$class}{$index})
+          let gn_shift = abs(gn_cross - gn_ref_{$class}{$index})
+          if gp_shift > shift_limit or gn_shift > shift_limit
+            let setup_passed = 0
+          end
+
+          * hold: the latched gates after hold_from
+          let gp_base = missing
+          let gp_high = missing
+          let gp_low = missing
+          let gn_base = missing
+          let gn_high = missing
+          let gn_low = missing
+          meas tran gp_base find gp_{$class}{$index} at=$&hold_from > /dev/null
+          meas tran gp_high max gp_{$class}{$index} from=$&hold_from > /dev/null
+          meas tran gp_low min gp_{$class}{$index} from=$&hold_from > /dev/null
+          meas tran gn_base find gn_{$class}{$index} at=$&hold_from > /dev/null
+          meas tran gn_high max gn_{$class}{$index} from=$&hold_from > /dev/null
+          meas tran gn_low min gn_{$class}{$index} from=$&hold_from > /dev/null
+          if gp_base = missing or gp_high = missing or gp_low = missing or gn_base = missing or gn_high = missing or gn_low = missing
+            echo "error: {$class}{$index} gate levels missing in trial $&trial"
+            quit 1
+          end
+          let gp_glitch = gp_high - gp_base
+          if gp_base - gp_low > gp_glitch
+            let gp_glitch = gp_base - gp_low
+          end
+          let gn_glitch = gn_high - gn_base
+          if gn_base - gn_low > gn_glitch
+            let gn_glitch = gn_base - gn_low
+          end
+          if gp_glitch > glitch_max or gn_glitch > glitch_max
+            let hold_passed = 0
+          end
+
+          echo "trial {$polarity}.$&trial {$class}{$index}: shifts $&gp_shift $&gn_shift s, glitches $&gp_glitch $&gn_glitch V"
+        end
       end
 
-      let setup_now = setup_{$cell}
-      let hold_now = hold_{$cell}
-      echo "trial {$polarity}.$&trial $cell: setup $&setup_now s, shifts $&gp_shift $&gn_shift s; hold $&hold_now s, glitches $&gp_glitch $&gn_glitch V"
+      * brackets
+      if trial > 0
+        if setup_passed = 1
+          let setup_pass_{$class} = setup_{$class}
+        else
+          let setup_fail_{$class} = setup_{$class}
+        end
+      end
+      if hold_passed = 1
+        let hold_pass_{$class} = hold_{$class}
+      else
+        let hold_fail_{$class} = hold_{$class}
+      end
+      let setup_now = setup_{$class}
+      let hold_now = hold_{$class}
+      echo "trial {$polarity}.$&trial class $class: setup $&setup_now s passed $&setup_passed, hold $&hold_now s passed $&hold_passed"
     end
 
     set record = interface_{$polarity}_{$&trial}.txt
-    wrdata $record v(clk) v(ckd) v(qm1) v(xswm1.gp) v(xswm1.gn) v(ql0) v(xswl0.gp) v(xswl0.gn) v(qc0) v(xswc0.gp) v(xswc0.gn)
+    wrdata $record v(clk) ckd v(qm) v(ql) v(qc) gp_m1 gn_m1 gp_m2 gn_m2 gp_m3 gn_m3 gp_m4 gn_m4 gp_m5 gn_m5 gp_m6 gn_m6 gp_m7 gn_m7 gp_m8 gn_m8 gp_m9 gn_m9 gp_m10 gn_m10 gp_m11 gn_m11 gp_m12 gn_m12 gp_m13 gn_m13 gp_m14 gn_m14 gp_m15 gn_m15 gp_l0 gn_l0 gp_l1 gn_l1 gp_l2 gn_l2 gp_l3 gn_l3 gp_l4 gn_l4 gp_l5 gn_l5 gp_c0 gn_c0 gp_c1 gn_c1 gp_c2 gn_c2 gp_c3 gn_c3 gp_c4 gn_c4 gp_c5 gn_c5 gp_c6 gn_c6
     let trial = trial + 1
   end
 end

@@ -9,12 +9,16 @@ sys.path.insert(0, str(ROOT))
 from benches import stimulus  # noqa: E402
 from measure.figures import print_figure  # noqa: E402
 from measure.latch_timing import (  # noqa: E402
-    boundary, crossing_shift, crossings, edge_delays, first_crossing, glitch)
+    boundary, crossing_shift, crossings, edge_delays, first_crossing, glitch, worst_cell)
 from measure.readers import read_wrdata  # noqa: E402
 from measure.settling import worst  # noqa: E402
 
-# tested cells: MSB unit 1, LSB bit 0, calibration DAC bit 0
-CELLS = {"m1": "msb", "l0": "lsb", "c0": "cal"}
+# the row's cells by class: MSB units 1 to 15, LSB bits 0 to 5, calibration DAC bits 0 to 6
+CLASSES = {
+    "m": ("msb", [f"m{unit}" for unit in range(1, 16)]),
+    "l": ("lsb", [f"l{bit}" for bit in range(6)]),
+    "c": ("cal", [f"c{bit}" for bit in range(7)]),
+}
 POLARITIES = (0, 1)
 TRIALS = 8
 SHIFT_LIMIT = 10e-12
@@ -22,8 +26,11 @@ GLITCH_FRACTION = 0.1
 # the deck's searches end 3.9 ps wide
 RESOLUTION = 5e-12
 
-NAMES = ["v(clk)", "v(ckd)"] + [f"v({node})" for cell in CELLS
-                                for node in (f"q{cell}", f"xsw{cell}.gp", f"xsw{cell}.gn")]
+
+def names():
+    """The vectors that the deck writes, in its order."""
+    return (["v(clk)", "ckd"] + [f"v(q{klass})" for klass in CLASSES]
+            + [f"{gate}_{cell}" for _, cells in CLASSES.values() for cell in cells for gate in ("gp", "gn")])
 
 
 def record_path(folder, polarity, trial):
@@ -31,7 +38,7 @@ def record_path(folder, polarity, trial):
 
 
 def read_trials(folder):
-    return {polarity: [read_wrdata(record_path(folder, polarity, trial), NAMES, single_scale=True)
+    return {polarity: [read_wrdata(record_path(folder, polarity, trial), names(), single_scale=True)
                        for trial in range(TRIALS)]
             for polarity in POLARITIES}
 
@@ -48,14 +55,29 @@ def clock_edges(record, vddd):
 def clock_delays(record, vddd):
     """Worst CLK to CKD delay of the rising edges, and that of the falling edge."""
     clock_edges(record, vddd)
-    time, clock, ckd = record["time"], record["v(clk)"], record["v(ckd)"]
+    time, clock, ckd = record["time"], record["v(clk)"], record["ckd"]
     rise = worst(edge_delays(time, clock, ckd, vddd / 2, "rise"))
     fall = worst(edge_delays(time, clock, ckd, vddd / 2, "fall"))
     return rise, fall
 
 
-def trial_result(record, vddd, cell):
-    """Data lead on the falling edge, lag on the second rising edge, gate crossings and glitch.
+def data_edges(record, vddd, klass):
+    """The class's data lead on the falling edge, its lag on the second rising edge, and its direction."""
+    time = record["time"]
+    half = vddd / 2
+    rises, fall = clock_edges(record, vddd)
+    data = record[f"v(q{klass})"]
+    edges = sorted([(x, "rise") for x in crossings(time, data, half, "rise")]
+                   + [(x, "fall") for x in crossings(time, data, half, "fall")])
+    if len(edges) != 2 or edges[0][1] == edges[1][1]:
+        raise ValueError(f"class {klass}: the data crosses {half:g} V at {edges}, "
+                         "where the deck moves it there and back")
+    (forth, direction), (back, _) = edges
+    return fall - forth, back - rises[1], direction
+
+
+def cell_result(record, vddd, klass, cell):
+    """Gate crossings and glitch of one cell in one trial.
 
     The data moves twice: ahead of the falling edge, which opens the latch on it, and back after
     the second rising edge, which closes the latch. P's gate follows the data and N's the
@@ -63,52 +85,69 @@ def trial_result(record, vddd, cell):
     """
     time = record["time"]
     half = vddd / 2
-    rises, fall = clock_edges(record, vddd)
-    data = record[f"v(q{cell})"]
-    edges = sorted([(x, "rise") for x in crossings(time, data, half, "rise")]
-                   + [(x, "fall") for x in crossings(time, data, half, "fall")])
-    if len(edges) != 2 or edges[0][1] == edges[1][1]:
-        raise ValueError(f"{cell}: the data crosses {half:g} V at {edges}, where the deck moves it there and back")
-    (forth, direction), (back, _) = edges
+    rises, _ = clock_edges(record, vddd)
+    _, lag, direction = data_edges(record, vddd, klass)
     opposite = "fall" if direction == "rise" else "rise"
-
     gates = (
-        first_crossing(time, record[f"v(xsw{cell}.gp)"], half, direction, rises[0], rises[1]),
-        first_crossing(time, record[f"v(xsw{cell}.gn)"], half, opposite, rises[0], rises[1]),
+        first_crossing(time, record[f"gp_{cell}"], half, direction, rises[0], rises[1]),
+        first_crossing(time, record[f"gn_{cell}"], half, opposite, rises[0], rises[1]),
     )
 
-    # data that moves before the rising edge counts from its own edge
-    since = min(rises[1], back)
-    moved = max(glitch(time, record[f"v(xsw{cell}.gp)"], since),
-                glitch(time, record[f"v(xsw{cell}.gn)"], since))
-    return {"lead": fall - forth, "lag": back - rises[1], "gates": gates, "glitch": moved}
+    # data that moves back before the rising edge counts from its own edge
+    since = rises[1] + min(lag, 0.0)
+    moved = max(glitch(time, record[f"gp_{cell}"], since), glitch(time, record[f"gn_{cell}"], since))
+    return {"gates": gates, "glitch": moved}
 
 
-def cell_limits(records, vddd, cell):
-    """Setup and hold of one cell in one search, from its trials."""
-    results = [trial_result(record, vddd, cell) for record in records]
-    early = max(results, key=lambda result: result["lead"])
-    setup = boundary([(result["lead"], crossing_shift(early["gates"], result["gates"]) <= SHIFT_LIMIT)
-                      for result in results], RESOLUTION)
-    hold = boundary([(result["lag"], result["glitch"] <= GLITCH_FRACTION * vddd)
-                     for result in results], RESOLUTION)
-    return setup, hold
+def class_limits(records, vddd, klass):
+    """Setup and hold of one class in one search, each with the cell that set it.
+
+    The deck gives every cell of the class the same data edge and passes a trial only if every
+    cell passes, so the limit is the worst cell's. That cell is the one furthest past its
+    criterion in the failing trial closest to the limit.
+    """
+    _, cells = CLASSES[klass]
+    edges = [data_edges(record, vddd, klass) for record in records]
+    results = [{cell: cell_result(record, vddd, klass, cell) for cell in cells} for record in records]
+    early = results[max(range(len(records)), key=lambda trial: edges[trial][0])]
+    shifts = [{cell: crossing_shift(early[cell]["gates"], result[cell]["gates"]) for cell in cells}
+              for result in results]
+    glitches = [{cell: result[cell]["glitch"] for cell in cells} for result in results]
+
+    setup = boundary([(lead, max(shift.values()) <= SHIFT_LIMIT) for (lead, _, _), shift in zip(edges, shifts)],
+                     RESOLUTION)
+    hold = boundary([(lag, max(moved.values()) <= GLITCH_FRACTION * vddd)
+                     for (_, lag, _), moved in zip(edges, glitches)], RESOLUTION)
+    setup_cell = worst_cell([(lead, shift) for (lead, _, _), shift in zip(edges, shifts)], setup, SHIFT_LIMIT)
+    hold_cell = worst_cell([(lag, moved) for (_, lag, _), moved in zip(edges, glitches)], hold,
+                           GLITCH_FRACTION * vddd)
+    return {"setup": setup, "setup_cell": setup_cell, "hold": hold, "hold_cell": hold_cell}
+
+
+def cell_number(cell):
+    """MSB unit or bit number of a cell name such as m15 or c0."""
+    return int(cell[1:])
 
 
 def figures(trials, vddd):
-    """Figures in ns, each the worst over the cells, both data polarities and every trial."""
+    """Figures in ns, each the worst over the cells, both data polarities and every trial.
+
+    Each class also names its worst cell, as the MSB unit or bit number.
+    """
     records = [record for polarity in POLARITIES for record in trials[polarity]]
     delays = [clock_delays(record, vddd) for record in records]
     result = {
         "ckd_rise_ns": worst(rise for rise, _ in delays) * 1e9,
         "ckd_fall_ns": worst(fall for _, fall in delays) * 1e9,
     }
-    limits = {cell: [cell_limits(trials[polarity], vddd, cell) for polarity in POLARITIES] for cell in CELLS}
-    result["setup_ns"] = worst(setup for cell in CELLS for setup, _ in limits[cell]) * 1e9
-    result["hold_ns"] = worst(hold for cell in CELLS for _, hold in limits[cell]) * 1e9
-    for cell, name in CELLS.items():
-        result[f"setup_{name}_ns"] = worst(setup for setup, _ in limits[cell]) * 1e9
-        result[f"hold_{name}_ns"] = worst(hold for _, hold in limits[cell]) * 1e9
+    limits = {klass: [class_limits(trials[polarity], vddd, klass) for polarity in POLARITIES] for klass in CLASSES}
+    result["setup_ns"] = worst(limit["setup"] for klass in CLASSES for limit in limits[klass]) * 1e9
+    result["hold_ns"] = worst(limit["hold"] for klass in CLASSES for limit in limits[klass]) * 1e9
+    for klass, (name, _) in CLASSES.items():
+        for kind in ("setup", "hold"):
+            limit = max(limits[klass], key=lambda found: found[kind])
+            result[f"{kind}_{name}_ns"] = limit[kind] * 1e9
+            result[f"{kind}_{name}_cell"] = cell_number(limit[f"{kind}_cell"])
     return result
 
 

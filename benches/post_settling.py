@@ -1,4 +1,4 @@
-"""Settling bench: full-scale steps to within 0.5 LSB, and the clock kick on the held codes."""
+"""Settling bench: full-scale steps to within 0.5 LSB, the glitch impulse before each, and the clock kick."""
 
 import sys
 from pathlib import Path
@@ -13,7 +13,7 @@ from benches import stimulus  # noqa: E402
 from measure.figures import print_figure  # noqa: E402
 from measure.latch_timing import crossings  # noqa: E402
 from measure.readers import read_wrdata  # noqa: E402
-from measure.settling import hold_excursion, settling_time, worst  # noqa: E402
+from measure.settling import glitch_impulse, hold_excursion, settling_time, worst  # noqa: E402
 from measure.spectrum import period_average  # noqa: E402
 
 PERIOD = make_decks.PERIOD
@@ -61,6 +61,26 @@ def step_times(time, out, clock, vddd):
     return times
 
 
+def glitch_impulses(time, out, clock, vddd):
+    """Wrong-way area before the rising and before the falling steps of the output, in V s.
+
+    Each step moves from the mean over the last WINDOW before its falling edge, as the step
+    before it settles to, towards its own final level.
+    """
+    time = np.asarray(time, dtype=float)
+    out = np.asarray(out, dtype=float)
+    starts, _, finals, _ = steps(time, out, clock, vddd)
+    impulses = {"rise": [], "fall": []}
+    for start, final in zip(starts, finals):
+        before = period_average(time, out, start - WINDOW, WINDOW, 1)[0]
+        direction = "rise" if final > before else "fall"
+        impulses[direction].append(glitch_impulse(time, out, start, before, final))
+    for direction, found in impulses.items():
+        if not found:
+            raise ValueError(f"the record holds no {direction} step")
+    return worst(impulses["rise"]), worst(impulses["fall"])
+
+
 def clock_kicks(time, out, clock, vddd):
     """Largest excursion of each settled hold from its own mean, in LSB.
 
@@ -78,6 +98,9 @@ def main():
     times = step_times(record["time"], record["out"], record["clock"], vddd)
     print_figure("time_ns", worst(times) * 1e9)
     print_figure("clock_kick_lsb", worst(clock_kicks(record["time"], record["out"], record["clock"], vddd)))
+    rise, fall = glitch_impulses(record["time"], record["out"], record["clock"], vddd)
+    print_figure("glitch_rise_pvs", rise * 1e12)
+    print_figure("glitch_fall_pvs", fall * 1e12)
 
 
 if __name__ == "__main__":

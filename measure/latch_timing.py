@@ -90,3 +90,26 @@ def boundary(trials, resolution):
     if least - most > resolution:
         raise ValueError(f"the limit lies between {most:g} and {least:g}, wider than {resolution:g}")
     return least
+
+
+def worst_cell(trials, limit, criterion):
+    """The cell that set a search's limit where cells shared every trial.
+
+    trials holds (setting, {cell: measure}) pairs, and a trial fails once any cell's measure
+    exceeds criterion. The worst cell is the one furthest past it in the failing trial closest
+    below the limit.
+    """
+    failing = []
+    for setting, measures in trials:
+        if not measures:
+            raise ValueError("a trial holds no cells")
+        values = [float(value) for value in measures.values()]
+        if not all(math.isfinite(value) for value in [float(setting), *values]):
+            raise ValueError("a trial's setting or measure is NaN or inf")
+        if max(values) > criterion:
+            failing.append((float(setting), measures))
+    below = [(setting, measures) for setting, measures in failing if setting < limit]
+    if not below:
+        raise ValueError(f"no trial failed below the limit {limit:g}")
+    _, measures = max(below, key=lambda trial: trial[0])
+    return max(measures, key=lambda cell: measures[cell])

@@ -52,6 +52,53 @@ def settling_time(t, v, t_edge, v_final, tol):
     return float(t_settled - t_edge)
 
 
+def glitch_impulse(t, v, t_edge, v_before, v_after):
+    """Area in V s of the move the wrong way after t_edge, before v steps from v_before to v_after.
+
+    The part of v beyond v_before on the side away from v_after is integrated from the edge to
+    the output's first half-way crossing, which holds every wrong-way lobe up to the last
+    crossing back through v_before. A record that never reaches half way has no step.
+    """
+    t, v = checked_record(t, v)
+    for name, value in (("t_edge", t_edge), ("v_before", v_before), ("v_after", v_after)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not a finite number")
+    if v_after == v_before:
+        raise ValueError("v_before and v_after are equal, so there is no step")
+    if not t[0] <= t_edge < t[-1]:
+        raise ValueError(f"record from {t[0]:g} to {t[-1]:g} does not span the edge at {t_edge:g}")
+
+    # depth on the wrong side, positive there
+    direction = math.copysign(1.0, v_after - v_before)
+    depth = direction * (v_before - v)
+    half = -abs(v_after - v_before) / 2
+    if np.interp(t_edge, t, depth) <= half:
+        raise ValueError("the output is half way to its new level by the edge")
+    after = np.flatnonzero((t > t_edge) & (depth <= half))
+    if after.size == 0:
+        raise ValueError("the output never reaches half way to its new level after the edge")
+    k = after[0]
+    if t[k] == t[k - 1]:
+        t_half = t[k]
+    else:
+        t_half = t[k - 1] + (half - depth[k - 1]) / (depth[k] - depth[k - 1]) * (t[k] - t[k - 1])
+    t_half = max(t_half, t_edge)
+
+    inside = (t > t_edge) & (t < t_half)
+    times = np.concatenate(([t_edge], t[inside], [t_half]))
+    depths = np.concatenate(([np.interp(t_edge, t, depth)], depth[inside], [np.interp(t_half, t, depth)]))
+
+    # positive part of each linear segment, exactly
+    first, second, width = depths[:-1], depths[1:], np.diff(times)
+    both = (first >= 0) & (second >= 0)
+    crossing = (first > 0) != (second > 0)
+    area = np.sum(np.where(both, (first + second) / 2 * width, 0.0))
+    larger = np.maximum(first, second)[crossing & ~both]
+    span = np.abs(first - second)[crossing & ~both]
+    area += np.sum(larger ** 2 / span / 2 * width[crossing & ~both])
+    return float(area)
+
+
 def worst(times):
     values = [float(x) for x in times]
     if not values:

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.latch_timing import boundary, crossing_shift, crossings, edge_delays, first_crossing, glitch
+from measure.latch_timing import (
+    boundary, crossing_shift, crossings, edge_delays, first_crossing, glitch, worst_cell)
 
 STEP = 1e-12
 
@@ -165,3 +166,36 @@ def test_boundary_of_negative_settings():
 def test_boundary_refuses(trials):
     with pytest.raises(ValueError):
         boundary(trials, 0.005)
+
+
+# two cells sharing a bisection towards 0.16, where b fails the last failing trial by more
+SHARED = [(0.75, {"a": 0.0, "b": 0.0}), (0.25, {"a": 0.01, "b": 0.02}), (0.0, {"a": 0.5, "b": 0.3}),
+          (0.125, {"a": 0.2, "b": 0.25}), (0.1875, {"a": 0.05, "b": 0.08}), (0.15625, {"a": 0.11, "b": 0.14})]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_cell_is_the_furthest_past_in_the_last_failing_trial(order):
+    assert worst_cell(SHARED[::order], 0.1875, 0.1) == "b"
+
+
+@pytest.mark.parametrize("first, second", [("a", "b"), ("b", "a")])
+def test_worst_cell_in_both_orders(first, second):
+    trials = [(0.3, {first: 0.02, second: 0.01}), (0.1, {first: 0.15, second: 0.4}), (0.2, {first: 0.12, second: 0.09})]
+    assert worst_cell(trials, 0.3, 0.1) == first
+
+
+def test_worst_cell_leaves_out_trials_at_or_above_the_limit():
+    # a trial above the limit that fails would be a broken search, and is not the one named
+    trials = [(0.3, {"a": 0.5, "b": 0.0}), (0.1, {"a": 0.0, "b": 0.2})]
+    assert worst_cell(trials, 0.2, 0.1) == "b"
+
+
+@pytest.mark.parametrize("trials", [
+    [(0.3, {"a": 0.0}), (0.1, {"a": 0.05})],
+    [(0.3, {"a": 0.0}), (0.1, {})],
+    [(0.3, {"a": 0.0}), (0.1, {"a": float("nan")})],
+    [(float("nan"), {"a": 0.2})],
+], ids=["no failing trial", "no cells", "nan measure", "nan setting"])
+def test_worst_cell_refuses(trials):
+    with pytest.raises(ValueError):
+        worst_cell(trials, 0.2, 0.1)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.settling import hold_excursion, settling_time, worst
+from measure.settling import glitch_impulse, hold_excursion, settling_time, worst
 
 TAU = 0.25e-9
 FULL_SCALE = 0.4
@@ -152,3 +152,73 @@ def test_excursion_refuses_nan():
     v[100] = float("nan")
     with pytest.raises(ValueError):
         hold_excursion(t, v, 1e-9, 9e-9)
+
+
+def glitched_step(rising, depth, width=0.2e-9, start=2.3e-9, step=1e-12, level=0.8, swing=0.4):
+    """A step from level by swing that first dips depth the wrong way in a triangle width wide.
+
+    The triangle sits on the pre-step level from start to start + width, and the step ramps
+    over 0.1 ns from its end, so the wrong-way area is depth * width / 2.
+    """
+    sign = 1.0 if rising else -1.0
+    t = np.arange(0.0, 8e-9 + step / 2, step)
+    dip = depth * np.clip(1 - np.abs(t - start - width / 2) / (width / 2), 0, None)
+    ramp = np.clip((t - start - width) / 0.1e-9, 0, 1)
+    return t, level + sign * (swing * ramp - dip)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_triangular_glitch_has_its_area(rising):
+    # 20 mV high and 0.2 ns wide is 2 pV s; pytest.approx would pass anything within 1 pV s
+    # without abs=0
+    t, v = glitched_step(rising, 20e-3)
+    before, after = (0.8, 1.2) if rising else (0.8, 0.4)
+    assert glitch_impulse(t, v, EDGE, before, after) == pytest.approx(2e-12, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_a_glitch_the_right_way_is_no_wrong_way_area(rising):
+    # the same dip read against a step the other way lies on the step's own side
+    t, v = glitched_step(rising, 20e-3, swing=-0.4)
+    before, after = (0.8, 0.4) if rising else (0.8, 1.2)
+    assert glitch_impulse(t, v, EDGE, before, after) == pytest.approx(0.0, abs=1e-20)
+
+
+def test_glitch_area_is_exact_between_coarse_samples():
+    # samples only at the corners, and a crossing of the level between two of them
+    t = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    v = [0.0, 0.0, -1.0, 0.5, 1.0, 1.0]
+    # the triangle from 1 to 2 and its way back to the level by 2 + 2/3
+    assert glitch_impulse(t, v, 1.0, 0.0, 1.0) == pytest.approx(0.5 + 1 / 3, abs=1e-12)
+
+
+def test_glitch_before_the_edge_is_left_out():
+    # an edge at the triangle's peak keeps its second half
+    t, v = glitched_step(True, 20e-3)
+    assert glitch_impulse(t, v, 2.4e-9, 0.8, 1.2) == pytest.approx(1e-12, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_clean_step_has_no_glitch(rising):
+    t, v = step_record(rising)
+    before, after = (0.8, 0.8 + FULL_SCALE) if rising else (0.8 + FULL_SCALE, 0.8)
+    assert glitch_impulse(t, v, EDGE, before, after) == 0.0
+
+
+@pytest.mark.parametrize(
+    "t, v, edge, before, after",
+    [
+        ([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 0.1, 0.2], 1.0, 0.0, 1.0),
+        ([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 1.0, 1.0], 1.0, 0.0, 0.0),
+        ([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 1.0, 1.0], 3.0, 0.0, 1.0),
+        ([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 1.0, 1.0], 1.0, float("nan"), 1.0),
+        ([0.0, 2.0, 1.0, 3.0], [0.0, 0.0, 1.0, 1.0], 0.5, 0.0, 1.0),
+        ([0.0, 1.0, 2.0, 3.0], [0.0, float("nan"), 1.0, 1.0], 0.5, 0.0, 1.0),
+        ([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 1.0], 0.5, 0.0, 1.0),
+        ([0.0, 1.0, 2.0, 3.0], [1.0, 1.0, 0.0, 0.0], 0.5, 0.0, 1.0),
+    ],
+    ids=["never half way", "no step", "edge at end", "nan level", "unsorted", "nan value", "length", "wrong way"],
+)
+def test_glitch_refuses(t, v, edge, before, after):
+    with pytest.raises(ValueError):
+        glitch_impulse(t, v, edge, before, after)

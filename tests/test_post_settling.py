@@ -147,3 +147,52 @@ def test_kicks_do_not_move_the_settling_time():
     up, down = post_settling.step_times(time, out, clk, VDDD)
     assert up == pytest.approx(expected(0.25e-9), rel=0.005)
     assert down == pytest.approx(expected(0.25e-9), rel=0.005)
+
+
+GLITCH_WIDTH = 0.2e-9
+
+
+def glitched(rise_height, fall_height):
+    """The clean record with a triangular wrong-way move just before each step.
+
+    Each triangle ends where its step starts, so the output stays on its old level until then.
+    """
+    time, out, clk = record(0.25e-9, 0.25e-9)
+    steps, _ = make_decks.settling_edges()
+    for edge, height in zip(steps, (-rise_height, fall_height)):
+        end = edge + CLOCK_EDGE / 2 + DELAY
+        centre = end - GLITCH_WIDTH / 2
+        out = out + height * np.clip(1 - np.abs(time - centre) / (GLITCH_WIDTH / 2), 0, None)
+    return time, out, clk
+
+
+@pytest.mark.parametrize("rise_height, fall_height", [(11e-3, 20e-3), (20e-3, 11e-3)])
+def test_glitch_impulse_of_each_direction(rise_height, fall_height):
+    time, out, clk = glitched(rise_height, fall_height)
+    rise, fall = post_settling.glitch_impulses(time, out, clk, VDDD)
+    # the default abs of pytest.approx (1e-12) would hide a factor of 2 here
+    assert rise == pytest.approx(rise_height * GLITCH_WIDTH / 2, rel=0.01, abs=0)
+    assert fall == pytest.approx(fall_height * GLITCH_WIDTH / 2, rel=0.01, abs=0)
+
+
+def test_clean_steps_have_no_glitch():
+    time, out, clk = record(0.25e-9, 0.25e-9)
+    rise, fall = post_settling.glitch_impulses(time, out, clk, VDDD)
+    assert rise == pytest.approx(0.0, abs=1e-18)
+    assert fall == pytest.approx(0.0, abs=1e-18)
+
+
+def test_main_prints_the_glitch_impulses_in_pvs(tmp_path, monkeypatch, capsys):
+    time, out, clk = glitched(11e-3, 20e-3)
+    np.savetxt(tmp_path / "settling.txt", np.column_stack([time, out, time, clk]))
+    figures = dict(line.split(" = ") for line in run_main(monkeypatch, capsys, tmp_path).splitlines())
+    assert float(figures["glitch_rise_pvs"]) == pytest.approx(1.1, rel=0.01)
+    assert float(figures["glitch_fall_pvs"]) == pytest.approx(2.0, rel=0.01)
+
+
+def test_a_record_without_its_falling_step_is_refused():
+    time, out, clk = record(0.25e-9, 0.25e-9)
+    steps, _ = make_decks.settling_edges()
+    out = np.where(time > steps[1], FULL, out)
+    with pytest.raises(ValueError):
+        post_settling.glitch_impulses(time, out, clk, VDDD)
