@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import stimulus  # noqa: E402
+from benches import model_row, stimulus  # noqa: E402
 from measure.readers import read_figures, read_wrdata  # noqa: E402
 from measure.transition import transition_fit  # noqa: E402
 
@@ -134,11 +134,27 @@ VOUTN OUTN 0 {outn}
 """
 
 
-def ports_deck(settings=""):
+def ports_netlist(levels):
+    """The ports deck's circuit; the capacitance deck builds the same one, so both draw the
+    same mismatch."""
+    return f"""
+.global nuncal_cmp_p nuncal_cmp_n
+{ports_core()}
+{static_macro(levels)}
+{held_fixture("VCLK CLK 0 {vddd}")}
+* comparator inputs: TRIMN's balance current on both, TRIMP's swept
+ICMP_N nuncal_cmp_n 0 {TRIM_NODE_CURRENT:.6e}
+ICMP_P nuncal_cmp_p 0 DC {TRIM_NODE_CURRENT:.6e}
+"""
+
+
+PORTS_LEVELS = {name: 1 for name in LOGIC_OUTPUTS if name.startswith(("msb_d", "lsb_d", "cal_d", "cmp_en"))}
+
+
+def ports_deck(settings="", operating_point=None):
     """Every source on OUTP at two output levels, the trim load, the comparator's balance and
-    the output capacitance of both sides."""
-    levels = {name: 1 for name in LOGIC_OUTPUTS if name.startswith(("msb_d", "lsb_d", "cal_d"))}
-    levels["cmp_en"] = 1
+    the output capacitance of both sides. With operating_point, the first operating point is
+    written to that file for the capacitance deck."""
     readout = []
     for level in ("high", "low"):
         for port in SOURCE_PORTS:
@@ -149,17 +165,13 @@ def ports_deck(settings=""):
             readout.append(f'echo "{extra}_{level} = $&current"')
     high, low = readout[:len(readout) // 2], readout[len(readout) // 2:]
     newline = "\n"
-    return header("Nuncal model parameters: source currents at ports", settings) + f"""
-.global nuncal_cmp_p nuncal_cmp_n
-{ports_core()}
-{static_macro(levels)}
-{held_fixture("VCLK CLK 0 {vddd}")}
-* comparator inputs: TRIMN's balance current on both, TRIMP's swept
-ICMP_N nuncal_cmp_n 0 {TRIM_NODE_CURRENT:.6e}
-ICMP_P nuncal_cmp_p 0 DC {TRIM_NODE_CURRENT:.6e}
+    written = f"wrnodev {operating_point}" if operating_point else ""
+    return (header("Nuncal model parameters: source currents at ports", settings)
+            + ports_netlist(PORTS_LEVELS) + f"""
 .control
 set num_threads=1
 op
+{written}
 let level = v(outp)
 set high_level = "$&level"
 echo "v_high = $&level"
@@ -195,7 +207,56 @@ let c_value = mean(c_side)
 echo "c_core_n = $&c_value"
 .endc
 .end
-"""
+""")
+
+
+def capacitance_deck(operating_point, settings=""):
+    """The ports deck's circuit, every source on OUTP at the upper output level, reading an
+    output's capacitance at 100 MHz as one source at a time moves: each source alone onto
+    OUTN, then every source onto OUTN and each alone back onto OUTP.
+
+    Each ac analysis finds its operating point afresh. From a cold start that takes gmin
+    stepping and about 3 s at the slow corner on the extracted netlist, so the deck starts
+    every one from the ports deck's operating point (written by wrnodev), which takes it to
+    0.5 to 1.3 s."""
+    guesses = []
+    for line in Path(operating_point).read_text().splitlines():
+        if line.startswith(".ic "):
+            guesses.append(".nodeset " + line[len(".ic "):])
+    if not guesses:
+        raise ValueError(f"{operating_point} holds no node voltages")
+    omega = "(2 * 3.141592653589793 * 1e8)"
+    data = dict(zip(SOURCE_PORTS, [f"msb_d{u}" for u in range(1, UNITS + 1)] + [f"lsb_d{b}" for b in range(BITS)]
+                    + [f"cal_d{b}" for b in range(CAL_BITS)]))
+
+    def move(port, level):
+        return f"alter v.xdut.vq_{data[port]} dc = {level}"
+
+    def reading(name, side):
+        return ["ac lin 1 100meg 100meg", f"let c_value = mean(imag(-i(vout{side})) / {omega})",
+                f'echo "{name} = $&c_value"']
+
+    steps = ["alter voutn acmag = 1"] + reading("c_off_n", "n")
+    for port in SOURCE_PORTS:
+        steps += [move(port, 0)] + reading(f"c_{port.lower()}_n", "n") + [move(port, "$logic_high")]
+    steps += ["alter voutn acmag = 0", "alter voutp acmag = 1"]
+    steps += [move(port, 0) for port in SOURCE_PORTS] + reading("c_off_p", "p")
+    for port in SOURCE_PORTS:
+        steps += [move(port, "$logic_high")] + reading(f"c_{port.lower()}_p", "p") + [move(port, 0)]
+    newline = "\n"
+    return (header("Nuncal model parameters: each source's capacitance at the outputs", settings)
+            + ports_netlist(PORTS_LEVELS) + f"""
+* the ports deck's operating point, every source on OUTP
+{newline.join(guesses)}
+.control
+set num_threads=1
+op
+let level = v(vddd)
+set logic_high = "$&level"
+{newline.join(steps)}
+.endc
+.end
+""")
 
 
 # Step deck: three units from OUTN to OUTP at one falling CLK edge and back at the next, then
@@ -319,14 +380,17 @@ def noise_deck(settings=""):
 
 
 def run_ngspice(workdir, name, deck):
+    """Runs one deck and returns its standard output. ngspice's notes go to standard error
+    unbuffered and split a buffered output line where they land, so the two are kept apart."""
     path = Path(workdir) / f"{name}.sp"
     path.write_text(deck)
     log_path = Path(workdir) / f"{name}.log"
-    with log_path.open("w") as log:
+    notes_path = Path(workdir) / f"{name}.err"
+    with log_path.open("w") as log, notes_path.open("w") as notes:
         status = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
+                                stderr=notes).returncode
     output = log_path.read_text(errors="replace")
-    errors = [line for line in output.splitlines()
+    errors = [line for line in (output + notes_path.read_text(errors="replace")).splitlines()
               if re.match(r"\s*(Error|ERROR|Fatal)\b", line) or "aborted" in line
               or "Timestep too small" in line or "failed" in line.lower()]
     if status != 0 or errors:
@@ -364,26 +428,78 @@ def port_parameters(output):
     return parameters
 
 
+def source_capacitances(output):
+    """Each output's capacitance with every source on the other side, and each source's on
+    minus off capacitance on either side, from the capacitance deck's log. Index 0 of
+    c_core_off is OUTP, 1 is OUTN."""
+    cells = ([("msb", u, f"cm{u}") for u in range(1, UNITS + 1)]
+             + [("lsb", b, f"cl{b}") for b in range(BITS)]
+             + [("cal", b, f"cb{b}") for b in range(CAL_BITS)])
+    names = ["c_off_p", "c_off_n"] + [f"c_{cell}_{side}" for _, _, cell in cells for side in ("p", "n")]
+    figures = read_figures(output, required=names)
+    off = {"p": figures["c_off_p"], "n": figures["c_off_n"]}
+    for side, value in off.items():
+        if not 0 < value < 2e-12:
+            raise ValueError(f"OUT{side.upper()} reads {value:g} F with every source off it")
+
+    entries = [("c_core_off", 0, off["p"]), ("c_core_off", 1, off["n"])]
+    for kind, index, cell in cells:
+        for side in ("p", "n"):
+            step = figures[f"c_{cell}_{side}"] - off[side]
+            if not abs(step) < 50e-15:
+                raise ValueError(f"{cell} moves OUT{side.upper()} by {step:g} F")
+            entries.append((f"c_{kind}_{side}", index, step))
+    return entries
+
+
+def same_circuit(ports_output, capacitances):
+    """The capacitance deck starts from the ports deck's operating point and must read OUTN
+    with every source on OUTP as the ports deck did; a difference means another circuit or
+    another operating point."""
+    ports = read_figures(ports_output, required=["c_core_n"])["c_core_n"]
+    ours = next(value for name, index, value in capacitances if (name, index) == ("c_core_off", 1))
+    if not abs(ours - ports) < 0.1e-15:
+        raise ValueError(f"the capacitance deck reads OUTN as {ours:g} F, the ports deck as {ports:g} F")
+
+
 def write_parameters(path, parameters, vdda, changes=()):
     """The model's parameter file; the loads are the bench's 100 ohm and 2 pF. changes are
-    (name, index, value) entries that replace measured ones."""
+    (name, index, value) entries that replace measured ones. With each source's capacitance
+    measured, c_p and c_n hold every source off that side; without, the mean of both sides."""
     values = {(name, index): value for name, index, value in list(parameters) + list(changes)}
     core = values.pop(("c_core", 0))
+    off = [values.pop(("c_core_off", side), None) for side in (0, 1)]
+    if None in off:
+        off = [core, core]
     lines = [f"{name} {index} {value:.9e}" for (name, index), value in values.items()]
-    lines += [f"vdda 0 {vdda:.9e}", "r_load 0 1.0e2", f"c_p 0 {2e-12 + core:.9e}", f"c_n 0 {2e-12 + core:.9e}"]
+    lines += [f"vdda 0 {vdda:.9e}", "r_load 0 1.0e2", f"c_p 0 {2e-12 + off[0]:.9e}", f"c_n 0 {2e-12 + off[1]:.9e}"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def measure_parameters(workdir, path, settings="", vdda=None, charges=True, noise=True):
-    """Runs the ports deck, with charges the step deck and with noise the noise deck, in
-    workdir and writes the model's parameter file. Without them the model has no transition
-    charge and no comparator noise."""
+    """Runs the ports deck, with charges the step deck and the switch row's deck and with
+    noise the noise deck, in workdir and writes the model's parameter file. With charges the
+    capacitance deck also reads each source's capacitance. Without them the model has no transition
+    charge, one delay per class, one capacitance for both outputs and no comparator noise."""
     workdir = Path(workdir)
     vdda = float(stimulus.setting("SIGNOFF_VDD")) if vdda is None else vdda
-    parameters = port_parameters(run_ngspice(workdir, "ports", ports_deck(settings)))
+    operating_point = workdir / "ports_op.txt"
+    output = run_ngspice(workdir, "ports", ports_deck(settings, operating_point if charges else None))
+    parameters = port_parameters(output)
     if charges:
+        capacitances = source_capacitances(run_ngspice(workdir, "capacitance",
+                                                       capacitance_deck(operating_point, settings)))
+        same_circuit(output, capacitances)
+        parameters += capacitances
         run_ngspice(workdir, "step", step_deck(workdir, settings))
         parameters += step_charges(workdir / "step.txt")
+        values = {(name, index): value for name, index, value in parameters}
+        currents = {port: values[f"i_{cell}", index] for cell, index, port, _ in model_row.CELLS}
+        run_ngspice(workdir, "row", model_row.row_deck(
+            workdir, header("Nuncal model parameters: switch row, one cell a clock edge", settings),
+            currents, clock_to_output()))
+        weights = {b: values["i_lsb", b] for b in range(BITS)}
+        parameters += model_row.row_skews(model_row.row_instants(workdir / "row.txt"), weights, STEP_UNITS)
     if noise:
         # the noise deck prints its intermediate figures twice, so only its result line is read
         noise_log = run_ngspice(workdir, "noise", noise_deck(settings))

@@ -2,9 +2,10 @@
 
 // Real-number twin of nuncal_core. Every source of the array and calibration DAC is a current
 // of its own, steered by the switch-cell rules (t to the trim node, else d to OUTP, else
-// OUTN) and moved by its output conductance. Each output is a first-order pole of its
-// 100 ohm load and 2 pF plus the core's own capacitance, solved exactly between events, and
-// the comparator is an offset plus seeded Gaussian noise at each strobe.
+// OUTN) after a delay of its own, and moved by its output conductance. Each output is a
+// first-order pole of its 100 ohm load and 2 pF plus the core's own capacitance, which follows
+// the sources on that side, solved exactly between events, and the comparator is an offset
+// plus seeded Gaussian noise at each strobe.
 module nuncal_model (
   input  logic        clk,
   input  logic [14:0] msb_d,
@@ -39,20 +40,27 @@ module nuncal_model (
   real i_dummy, i_quarter, i_pedestal;
   real v_reference;
 
-  // Loads and outputs
+  // Loads and outputs. c_p and c_n hold every source off that side; each source adds its
+  // own on minus off capacitance to the side it is on, index SIDE_P or SIDE_N.
   real vdda;
   real r_load;
   real c_p, c_n;
+  real c_msb [0:1][1:UNITS];
+  real c_lsb [0:1][0:BITS-1];
+  real c_cal [0:1][0:CAL_BITS-1];
   real r_trim;
 
-  // Switches: delay after the driver opens, and transition charge per um of switch width
-  // into each output as a source joins it and as a source leaves it, for the MSB units and
-  // for the small cells of the LSB bits and calibration DAC, whose drivers do not scale with
-  // weight. Index SIDE_P or SIDE_N: a source joins OUTP as its data rises and OUTN as it
-  // falls, and the two directions of a switch pair do not move alike. Each charge is taken
-  // with both outputs at one level and grows by its slope (C/um/V) with the output's level
-  // above the other output's at the switching instant.
+  // Switches: delay after the driver opens, per class and each cell's skew from it, and
+  // transition charge per um of switch width into each output as a source joins it and as a
+  // source leaves it, for the MSB units and for the small cells of the LSB bits and
+  // calibration DAC, whose drivers do not scale with weight. Index SIDE_P or SIDE_N: a source
+  // joins OUTP as its data rises and OUTN as it falls, and the two directions of a switch pair
+  // do not move alike. Each charge is taken with both outputs at one level and grows by its
+  // slope (C/um/V) with the output's level above the other output's at the switching instant.
   real msb_delay_ns, lsb_delay_ns;
+  real msb_skew_ns [1:UNITS];
+  real lsb_skew_ns [0:BITS-1];
+  real cal_skew_ns [0:CAL_BITS-1];
   real msb_q_join [0:1];
   real msb_q_leave [0:1];
   real lsb_q_join [0:1];
@@ -92,15 +100,24 @@ module nuncal_model (
     for (int u = 1; u <= UNITS; u++) begin
       i_msb[u] = 64 * UNIT_CURRENT;
       g_msb[u] = 0.0;
+      msb_skew_ns[u] = 0.0;
+      c_msb[SIDE_P][u] = 0.0;
+      c_msb[SIDE_N][u] = 0.0;
     end
     for (int b = 0; b < BITS; b++) begin
       i_lsb[b] = (1 << b) * UNIT_CURRENT;
       g_lsb[b] = 0.0;
       w_lsb[b] = 0.25 * (1 << b);
+      lsb_skew_ns[b] = 0.0;
+      c_lsb[SIDE_P][b] = 0.0;
+      c_lsb[SIDE_N][b] = 0.0;
     end
     for (int b = 0; b < CAL_BITS; b++) begin
       i_cal[b] = 0.25 * (1 << b) * UNIT_CURRENT;
       g_cal[b] = 0.0;
+      cal_skew_ns[b] = 0.0;
+      c_cal[SIDE_P][b] = 0.0;
+      c_cal[SIDE_N][b] = 0.0;
     end
     w_msb = 16.0;
     w_cal[0] = 0.15; w_cal[1] = 0.15; w_cal[2] = 0.25; w_cal[3] = 0.5;
@@ -156,7 +173,27 @@ module nuncal_model (
         set_parameter(name, index, value);
     end
     $fclose(file);
+    check_delays();
     settle();
+  endtask
+
+  // A cell's delay after the driver opens must not be negative
+  task automatic check_delays();
+    for (int u = 1; u <= UNITS; u++)
+      if (msb_delay_ns + msb_skew_ns[u] < 0.0) begin
+        $display("nuncal_model: error: MSB unit %0d switches before its driver opens", u);
+        $finish(1);
+      end
+    for (int b = 0; b < BITS; b++)
+      if (lsb_delay_ns + lsb_skew_ns[b] < 0.0) begin
+        $display("nuncal_model: error: LSB bit %0d switches before its driver opens", b);
+        $finish(1);
+      end
+    for (int b = 0; b < CAL_BITS; b++)
+      if (lsb_delay_ns + cal_skew_ns[b] < 0.0) begin
+        $display("nuncal_model: error: calibration bit %0d switches before its driver opens", b);
+        $finish(1);
+      end
   endtask
 
   task automatic set_parameter(input string name, input integer index, input real value);
@@ -175,8 +212,17 @@ module nuncal_model (
     else if (name == "c_p") c_p = value;
     else if (name == "c_n") c_n = value;
     else if (name == "r_trim") r_trim = value;
+    else if (name == "c_msb_p" && in_range(name, index, 1, UNITS)) c_msb[SIDE_P][index] = value;
+    else if (name == "c_msb_n" && in_range(name, index, 1, UNITS)) c_msb[SIDE_N][index] = value;
+    else if (name == "c_lsb_p" && in_range(name, index, 0, BITS - 1)) c_lsb[SIDE_P][index] = value;
+    else if (name == "c_lsb_n" && in_range(name, index, 0, BITS - 1)) c_lsb[SIDE_N][index] = value;
+    else if (name == "c_cal_p" && in_range(name, index, 0, CAL_BITS - 1)) c_cal[SIDE_P][index] = value;
+    else if (name == "c_cal_n" && in_range(name, index, 0, CAL_BITS - 1)) c_cal[SIDE_N][index] = value;
     else if (name == "msb_delay") msb_delay_ns = value * 1e9;
     else if (name == "lsb_delay") lsb_delay_ns = value * 1e9;
+    else if (name == "msb_skew" && in_range(name, index, 1, UNITS)) msb_skew_ns[index] = value * 1e9;
+    else if (name == "lsb_skew" && in_range(name, index, 0, BITS - 1)) lsb_skew_ns[index] = value * 1e9;
+    else if (name == "cal_skew" && in_range(name, index, 0, CAL_BITS - 1)) cal_skew_ns[index] = value * 1e9;
     else if (name == "msb_q_join" && side_index(index)) msb_q_join[index] = value;
     else if (name == "msb_q_leave" && side_index(index)) msb_q_leave[index] = value;
     else if (name == "lsb_q_join" && side_index(index)) lsb_q_join[index] = value;
@@ -192,6 +238,15 @@ module nuncal_model (
       $finish(1);
     end
   endtask
+
+  // Index of a per-source parameter
+  function automatic bit in_range(input string name, input integer index, input integer first, input integer last);
+    if (index >= first && index <= last)
+      return 1'b1;
+    $display("nuncal_model: error: %s has no source %0d", name, index);
+    $finish(1);
+    return 1'b0;
+  endfunction
 
   // Index of a per-output parameter: SIDE_P or SIDE_N
   function automatic bit side_index(input integer index);
@@ -214,42 +269,61 @@ module nuncal_model (
     return current + slope * (v - v_reference);
   endfunction
 
-  // Sum of currents and conductances that reach one side with the present switches
-  task automatic side_sums(input int which, output real current, output real slope);
-    current = 0.0;
-    slope = 0.0;
-    for (int u = 1; u <= UNITS; u++)
-      if (side(sw_msb_d[u-1], sw_msb_t[u-1], SIDE_TRIMP) == which) begin
-        current += i_msb[u];
-        slope += g_msb[u];
-      end
-    for (int b = 0; b < BITS; b++)
-      if (side(sw_lsb_d[b], sw_lsb_t, SIDE_TRIMN) == which) begin
-        current += i_lsb[b];
-        slope += g_lsb[b];
-      end
-    for (int b = 0; b < CAL_BITS; b++)
-      if (side(sw_cal_d[b], sw_cal_t[b], SIDE_TRIMP) == which) begin
-        current += i_cal[b];
-        slope += g_cal[b];
-      end
-    if (which == SIDE_N)
-      current += i_quarter;
-    if (which == SIDE_TRIMN)
-      current += i_dummy + i_pedestal;
-  endtask
-
-  // Sums of the four sides, refreshed whenever a switch or a parameter changes
+  // Sums of currents and conductances of the four sides, and the capacitance of both outputs,
+  // refreshed whenever a switch or a parameter changes
   real side_current [0:3];
   real side_slope [0:3];
+  real cap_p, cap_n;
 
   task automatic refresh_sums();
-    real current, slope;
-    for (int which = 0; which < 4; which++) begin
-      side_sums(which, current, slope);
-      side_current[which] = current;
-      side_slope[which] = slope;
+    real added [0:1];
+    int which;
+    for (int k = 0; k < 4; k++) begin
+      side_current[k] = 0.0;
+      side_slope[k] = 0.0;
     end
+    added = '{0.0, 0.0};
+    for (int u = 1; u <= UNITS; u++) begin
+      which = side(sw_msb_d[u-1], sw_msb_t[u-1], SIDE_TRIMP);
+      side_current[which] += i_msb[u];
+      side_slope[which] += g_msb[u];
+      if (which <= SIDE_N)
+        added[which] += c_msb[which][u];
+    end
+    for (int b = 0; b < BITS; b++) begin
+      which = side(sw_lsb_d[b], sw_lsb_t, SIDE_TRIMN);
+      side_current[which] += i_lsb[b];
+      side_slope[which] += g_lsb[b];
+      if (which <= SIDE_N)
+        added[which] += c_lsb[which][b];
+    end
+    for (int b = 0; b < CAL_BITS; b++) begin
+      which = side(sw_cal_d[b], sw_cal_t[b], SIDE_TRIMP);
+      side_current[which] += i_cal[b];
+      side_slope[which] += g_cal[b];
+      if (which <= SIDE_N)
+        added[which] += c_cal[which][b];
+    end
+    side_current[SIDE_N] += i_quarter;
+    side_current[SIDE_TRIMN] += i_dummy + i_pedestal;
+    cap_p = c_p + added[SIDE_P];
+    cap_n = c_n + added[SIDE_N];
+  endtask
+
+  // One source's share of the sums moves with it. The sums are kept this way between switch
+  // moves, because a full refresh at every cell's own instant doubles a tone's run time.
+  task automatic move_source(input int from_side, input int to_side, input real current, input real slope,
+                             input real added_p, input real added_n);
+    if (from_side == to_side)
+      return;
+    side_current[from_side] -= current;
+    side_slope[from_side] -= slope;
+    side_current[to_side] += current;
+    side_slope[to_side] += slope;
+    if (from_side == SIDE_P) cap_p -= added_p;
+    if (from_side == SIDE_N) cap_n -= added_n;
+    if (to_side == SIDE_P) cap_p += added_p;
+    if (to_side == SIDE_N) cap_n += added_n;
   endtask
 
   // Node with load r to VDDA and sources I0 + g (v - v_reference): C dv/dt = (target - v) / r_eff
@@ -269,8 +343,8 @@ module nuncal_model (
       return;
     node_target(SIDE_P, r_load, target_p, r_p);
     node_target(SIDE_N, r_load, target_n, r_n);
-    tau_p = r_p * c_p * 1e9;
-    tau_n = r_n * c_n * 1e9;
+    tau_p = r_p * cap_p * 1e9;
+    tau_n = r_n * cap_n * 1e9;
     decay_p = $exp(-dt / tau_p);
     decay_n = $exp(-dt / tau_n);
     area_p = target_p * dt + (v_p - target_p) * tau_p * (1.0 - decay_p);
@@ -310,8 +384,8 @@ module nuncal_model (
   // Charge q + slope * (the output's level above the other output) per um of width into
   // one output; spread is V(OUTP) - V(OUTN) at the switching instant
   task automatic deposit(input int which, input real q, input real slope, input real width, input real spread);
-    if (which == SIDE_P) v_p += (q + slope * spread) * width / c_p;
-    if (which == SIDE_N) v_n += (q - slope * spread) * width / c_n;
+    if (which == SIDE_P) v_p += (q + slope * spread) * width / cap_p;
+    if (which == SIDE_N) v_n += (q - slope * spread) * width / cap_n;
   endtask
 
   // Transition charge of one source that moves from one side to another
@@ -327,43 +401,108 @@ module nuncal_model (
               small_cell ? lsb_q_join_slope[to_side] : msb_q_join_slope[to_side], width, spread);
   endtask
 
-  // New switch states, with the charge of every source that changes side
+  // New switch states, with the charge of every source that changes side. Each output keeps
+  // its voltage as its capacitance steps: a source brings its own capacitance charged to
+  // about the level of the side it joins, and the charge that it trades because the two
+  // outputs sit at different levels is already in the transition charge's level slope. The
+  // charge lands on the capacitance after the move.
   task automatic apply_switches(input logic [14:0] new_msb_d, input logic [14:0] new_msb_t,
                                 input logic [5:0] new_lsb_d, input logic new_lsb_t,
                                 input logic [6:0] new_cal_d, input logic [6:0] new_cal_t);
+    logic [14:0] old_msb_d, old_msb_t;
+    logic [5:0]  old_lsb_d;
+    logic        old_lsb_t;
+    logic [6:0]  old_cal_d, old_cal_t;
     real spread;
+    if (new_msb_d === sw_msb_d && new_msb_t === sw_msb_t && new_lsb_d === sw_lsb_d && new_lsb_t === sw_lsb_t
+        && new_cal_d === sw_cal_d && new_cal_t === sw_cal_t)
+      return;
     advance();
     spread = v_p - v_n;
-    for (int u = 0; u < UNITS; u++)
-      transition(side(sw_msb_d[u], sw_msb_t[u], SIDE_TRIMP), side(new_msb_d[u], new_msb_t[u], SIDE_TRIMP), w_msb, 1'b0, spread);
-    for (int b = 0; b < BITS; b++)
-      transition(side(sw_lsb_d[b], sw_lsb_t, SIDE_TRIMN), side(new_lsb_d[b], new_lsb_t, SIDE_TRIMN), w_lsb[b], 1'b1, spread);
-    for (int b = 0; b < CAL_BITS; b++)
-      transition(side(sw_cal_d[b], sw_cal_t[b], SIDE_TRIMP), side(new_cal_d[b], new_cal_t[b], SIDE_TRIMP), w_cal[b], 1'b1, spread);
+    old_msb_d = sw_msb_d;
+    old_msb_t = sw_msb_t;
+    old_lsb_d = sw_lsb_d;
+    old_lsb_t = sw_lsb_t;
+    old_cal_d = sw_cal_d;
+    old_cal_t = sw_cal_t;
     sw_msb_d = new_msb_d;
     sw_msb_t = new_msb_t;
     sw_lsb_d = new_lsb_d;
     sw_lsb_t = new_lsb_t;
     sw_cal_d = new_cal_d;
     sw_cal_t = new_cal_t;
-    refresh_sums();
+
+    // sums first, then the charges onto the capacitance after the move
+    for (int u = 0; u < UNITS; u++)
+      if (old_msb_d[u] !== new_msb_d[u] || old_msb_t[u] !== new_msb_t[u])
+        move_source(side(old_msb_d[u], old_msb_t[u], SIDE_TRIMP), side(new_msb_d[u], new_msb_t[u], SIDE_TRIMP),
+                    i_msb[u + 1], g_msb[u + 1], c_msb[SIDE_P][u + 1], c_msb[SIDE_N][u + 1]);
+    for (int b = 0; b < BITS; b++)
+      if (old_lsb_d[b] !== new_lsb_d[b] || old_lsb_t !== new_lsb_t)
+        move_source(side(old_lsb_d[b], old_lsb_t, SIDE_TRIMN), side(new_lsb_d[b], new_lsb_t, SIDE_TRIMN),
+                    i_lsb[b], g_lsb[b], c_lsb[SIDE_P][b], c_lsb[SIDE_N][b]);
+    for (int b = 0; b < CAL_BITS; b++)
+      if (old_cal_d[b] !== new_cal_d[b] || old_cal_t[b] !== new_cal_t[b])
+        move_source(side(old_cal_d[b], old_cal_t[b], SIDE_TRIMP), side(new_cal_d[b], new_cal_t[b], SIDE_TRIMP),
+                    i_cal[b], g_cal[b], c_cal[SIDE_P][b], c_cal[SIDE_N][b]);
+
+    for (int u = 0; u < UNITS; u++)
+      if (old_msb_d[u] !== new_msb_d[u] || old_msb_t[u] !== new_msb_t[u])
+        transition(side(old_msb_d[u], old_msb_t[u], SIDE_TRIMP), side(new_msb_d[u], new_msb_t[u], SIDE_TRIMP), w_msb, 1'b0, spread);
+    for (int b = 0; b < BITS; b++)
+      if (old_lsb_d[b] !== new_lsb_d[b] || old_lsb_t !== new_lsb_t)
+        transition(side(old_lsb_d[b], old_lsb_t, SIDE_TRIMN), side(new_lsb_d[b], new_lsb_t, SIDE_TRIMN), w_lsb[b], 1'b1, spread);
+    for (int b = 0; b < CAL_BITS; b++)
+      if (old_cal_d[b] !== new_cal_d[b] || old_cal_t[b] !== new_cal_t[b])
+        transition(side(old_cal_d[b], old_cal_t[b], SIDE_TRIMP), side(new_cal_d[b], new_cal_t[b], SIDE_TRIMP), w_cal[b], 1'b1, spread);
     update_trim_currents();
   endtask
 
   // Latch drivers: open while CLK is low, and held open in trim mode
-  logic [14:0] next_msb_d, next_msb_t;
-  logic [5:0]  next_lsb_d;
-  logic        next_lsb_t;
-  logic [6:0]  next_cal_d, next_cal_t;
+  logic [14:0] next_msb_d = '0, next_msb_t = '0;
+  logic [5:0]  next_lsb_d = '0;
+  logic        next_lsb_t = 1'b0;
+  logic [6:0]  next_cal_d = 7'd64, next_cal_t = '0;
+
+  // Each bit is scheduled only when it differs from what was last scheduled for it: a held
+  // bit would still cost an event at its own instant every period. The six LSB bits share one
+  // trim line, which keeps the class delay.
+  logic [14:0] sent_msb_d = '0, sent_msb_t = '0;
+  logic [5:0]  sent_lsb_d = '0;
+  logic        sent_lsb_t = 1'b0;
+  logic [6:0]  sent_cal_d = 7'd64, sent_cal_t = '0;
 
   always @(clk or cmp_en or msb_d or msb_t or lsb_d or lsb_t or cal_d or cal_t)
     if (!clk || cmp_en) begin
-      next_msb_d <= #(msb_delay_ns) msb_d;
-      next_msb_t <= #(msb_delay_ns) msb_t;
-      next_lsb_d <= #(lsb_delay_ns) lsb_d;
-      next_lsb_t <= #(lsb_delay_ns) lsb_t;
-      next_cal_d <= #(lsb_delay_ns) cal_d;
-      next_cal_t <= #(lsb_delay_ns) cal_t;
+      for (int u = 0; u < UNITS; u++) begin
+        if (msb_d[u] !== sent_msb_d[u]) begin
+          next_msb_d[u] <= #(msb_delay_ns + msb_skew_ns[u + 1]) msb_d[u];
+          sent_msb_d[u] = msb_d[u];
+        end
+        if (msb_t[u] !== sent_msb_t[u]) begin
+          next_msb_t[u] <= #(msb_delay_ns + msb_skew_ns[u + 1]) msb_t[u];
+          sent_msb_t[u] = msb_t[u];
+        end
+      end
+      for (int b = 0; b < BITS; b++)
+        if (lsb_d[b] !== sent_lsb_d[b]) begin
+          next_lsb_d[b] <= #(lsb_delay_ns + lsb_skew_ns[b]) lsb_d[b];
+          sent_lsb_d[b] = lsb_d[b];
+        end
+      if (lsb_t !== sent_lsb_t) begin
+        next_lsb_t <= #(lsb_delay_ns) lsb_t;
+        sent_lsb_t = lsb_t;
+      end
+      for (int b = 0; b < CAL_BITS; b++) begin
+        if (cal_d[b] !== sent_cal_d[b]) begin
+          next_cal_d[b] <= #(lsb_delay_ns + cal_skew_ns[b]) cal_d[b];
+          sent_cal_d[b] = cal_d[b];
+        end
+        if (cal_t[b] !== sent_cal_t[b]) begin
+          next_cal_t[b] <= #(lsb_delay_ns + cal_skew_ns[b]) cal_t[b];
+          sent_cal_t[b] = cal_t[b];
+        end
+      end
     end
 
   always @(next_msb_d or next_msb_t or next_lsb_d or next_lsb_t or next_cal_d or next_cal_t)
