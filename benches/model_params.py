@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import model_row, stimulus  # noqa: E402
+from benches import model_row, model_toggle, stimulus  # noqa: E402
 from measure.readers import read_figures, read_wrdata  # noqa: E402
 from measure.transition import transition_fit  # noqa: E402
 
@@ -477,10 +477,11 @@ def write_parameters(path, parameters, vdda, changes=()):
 
 
 def measure_parameters(workdir, path, settings="", vdda=None, charges=True, noise=True):
-    """Runs the ports deck, with charges the step deck and the switch row's deck and with
-    noise the noise deck, in workdir and writes the model's parameter file. With charges the
-    capacitance deck also reads each source's capacitance. Without them the model has no transition
-    charge, one delay per class, one capacitance for both outputs and no comparator noise."""
+    """Runs the ports deck, with charges the step deck, the switch row's deck and the loaded
+    toggle and with noise the noise deck, in workdir and writes the model's parameter file.
+    With charges the capacitance deck also reads each source's capacitance. Without them the
+    model has no transition charge, one delay per class, one capacitance for both outputs and
+    no comparator noise."""
     workdir = Path(workdir)
     vdda = float(stimulus.setting("SIGNOFF_VDD")) if vdda is None else vdda
     operating_point = workdir / "ports_op.txt"
@@ -500,6 +501,10 @@ def measure_parameters(workdir, path, settings="", vdda=None, charges=True, nois
             currents, clock_to_output()))
         weights = {b: values["i_lsb", b] for b in range(BITS)}
         parameters += model_row.row_skews(model_row.row_instants(workdir / "row.txt"), weights, STEP_UNITS)
+        run_ngspice(workdir, "toggle", model_toggle.toggle_deck(workdir, settings))
+        entries, fits, toggles = model_toggle.toggle_parameters(workdir / "toggle.txt", parameters)
+        model_toggle.write_log(workdir / "toggle_fit.txt", entries, fits, toggles)
+        parameters += entries
     if noise:
         # the noise deck prints its intermediate figures twice, so only its result line is read
         noise_log = run_ngspice(workdir, "noise", noise_deck(settings))

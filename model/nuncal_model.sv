@@ -69,6 +69,14 @@ module nuncal_model (
   real msb_q_leave_slope [0:1];
   real lsb_q_join_slope [0:1];
   real lsb_q_leave_slope [0:1];
+
+  // An MSB unit's charge into the side it joins also grows by msb_q_toggle_slope (C/um/V) for
+  // each volt that side sits above the other, from a toggle into the real loads. Its charge is
+  // therefore w (q_join + (q_join_slope + q_toggle_slope) s) with s the joined side's level
+  // above the other's at the switching instant. A file with MSB charges must give both sides.
+  real msb_q_toggle_slope [0:1];
+  bit  msb_charges_loaded;
+  bit  [1:0] msb_toggle_loaded;
   real w_msb;
   real w_lsb [0:BITS-1];
   real w_cal [0:CAL_BITS-1];
@@ -141,6 +149,9 @@ module nuncal_model (
     msb_q_leave_slope = '{0.0, 0.0};
     lsb_q_join_slope = '{0.0, 0.0};
     lsb_q_leave_slope = '{0.0, 0.0};
+    msb_q_toggle_slope = '{0.0, 0.0};
+    msb_charges_loaded = 1'b0;
+    msb_toggle_loaded = '0;
     offset_current = 0.0;
     noise_current = 0.0;
     noise_seed = 1;
@@ -173,6 +184,10 @@ module nuncal_model (
         set_parameter(name, index, value);
     end
     $fclose(file);
+    if (msb_charges_loaded && msb_toggle_loaded != 2'b11) begin
+      $display("nuncal_model: error: %s gives MSB charges without msb_q_toggle_slope for both outputs", path);
+      $finish(1);
+    end
     check_delays();
     settle();
   endtask
@@ -223,7 +238,10 @@ module nuncal_model (
     else if (name == "msb_skew" && in_range(name, index, 1, UNITS)) msb_skew_ns[index] = value * 1e9;
     else if (name == "lsb_skew" && in_range(name, index, 0, BITS - 1)) lsb_skew_ns[index] = value * 1e9;
     else if (name == "cal_skew" && in_range(name, index, 0, CAL_BITS - 1)) cal_skew_ns[index] = value * 1e9;
-    else if (name == "msb_q_join" && side_index(index)) msb_q_join[index] = value;
+    else if (name == "msb_q_join" && side_index(index)) begin
+      msb_q_join[index] = value;
+      msb_charges_loaded = 1'b1;
+    end
     else if (name == "msb_q_leave" && side_index(index)) msb_q_leave[index] = value;
     else if (name == "lsb_q_join" && side_index(index)) lsb_q_join[index] = value;
     else if (name == "lsb_q_leave" && side_index(index)) lsb_q_leave[index] = value;
@@ -231,6 +249,10 @@ module nuncal_model (
     else if (name == "msb_q_leave_slope" && side_index(index)) msb_q_leave_slope[index] = value;
     else if (name == "lsb_q_join_slope" && side_index(index)) lsb_q_join_slope[index] = value;
     else if (name == "lsb_q_leave_slope" && side_index(index)) lsb_q_leave_slope[index] = value;
+    else if (name == "msb_q_toggle_slope" && side_index(index)) begin
+      msb_q_toggle_slope[index] = value;
+      msb_toggle_loaded[index] = 1'b1;
+    end
     else if (name == "offset_current") offset_current = value;
     else if (name == "noise_current") noise_current = value;
     else begin
@@ -398,7 +420,8 @@ module nuncal_model (
               small_cell ? lsb_q_leave_slope[from_side] : msb_q_leave_slope[from_side], width, spread);
     if (to_side == SIDE_P || to_side == SIDE_N)
       deposit(to_side, small_cell ? lsb_q_join[to_side] : msb_q_join[to_side],
-              small_cell ? lsb_q_join_slope[to_side] : msb_q_join_slope[to_side], width, spread);
+              small_cell ? lsb_q_join_slope[to_side] : msb_q_join_slope[to_side] + msb_q_toggle_slope[to_side],
+              width, spread);
   endtask
 
   // New switch states, with the charge of every source that changes side. Each output keeps

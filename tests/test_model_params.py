@@ -330,6 +330,7 @@ def test_model_takes_each_source_capacitance_and_skew(model_vvp, tmp_path):
     ("msb_skew 0 1e-12", "msb_skew has no source 0"),
     ("c_cal_n 7 1e-15", "c_cal_n has no source 7"),
     ("lsb_skew 3 -6e-10", "LSB bit 3 switches before its driver opens"),
+    ("msb_q_toggle_slope 2 1e-16", "output index 2 is neither OUTP (0) nor OUTN (1)"),
 ])
 def test_model_refuses_a_bad_parameter(model_vvp, tmp_path, line, message):
     # $finish(1) leaves vvp's exit status at 0, so the bench reads the log, as here
@@ -356,3 +357,16 @@ def test_row_deck_without_a_sink_current_fails():
     currents = {port: 1e-6 for _, _, port, _ in r.CELLS if port != "CL3"}
     with pytest.raises(ValueError, match="CL3"):
         r.row_deck("/work", "* row\n", currents, 0.6e-9)
+
+
+@pytest.mark.parametrize("toggle, runs", [
+    (["msb_q_toggle_slope 0 2e-16", "msb_q_toggle_slope 1 -1e-16"], True),
+    (["msb_q_toggle_slope 1 -1e-16"], False),
+    ([], False),
+])
+def test_model_needs_the_toggle_slope_with_msb_charges(model_vvp, tmp_path, toggle, runs):
+    charges = ["msb_q_join 0 3e-16", "msb_q_join 1 2.7e-16", "msb_q_join_slope 0 -3.8e-16"]
+    _, output = run_model_with(model_vvp, tmp_path, ["msb_delay 0 6e-10", "lsb_delay 0 5e-10"] + charges + toggle)
+    assert ("model_top: finished" in output) == runs, output
+    if not runs:
+        assert "without msb_q_toggle_slope for both outputs" in output
