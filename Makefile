@@ -21,12 +21,20 @@ build/rtl/model_top.vvp: benches/model_top.sv benches/trim_trace.svh model/nunca
 	mkdir -p build/rtl
 	iverilog -g2012 -I benches -o $@ benches/model_top.sv model/nuncal_model.sv $(RTL)
 
-# the array layout from its klayout.db script
-layout: build/layout/array.gds
+# the array and switch row layouts from their klayout.db scripts
+layout: build/layout/array.gds build/layout/switch_row.gds
 
 build/layout/array.gds: layout/array.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/array.py > build/layout/array.log
+
+build/layout/switch_row.gds: layout/switch_row.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/switch_row.py > build/layout/switch_row.log
+
+# the switch row's picture for the documents
+doc/switch_row_layout.png: build/layout/switch_row.gds layout/plot.py
+	LAYOUT_GDS=$< LAYOUT_PNG=$@ LAYOUT_SIZE=1600x280 KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
 
 # regenerates the plain decks from their generators
 decks:
