@@ -111,9 +111,8 @@ MACRO_CALL = ("XDUT OUTP OUTN IREF CLK RST_N TRIM SCAN_EN SCAN_IN "
 HELD_LEVEL = "DC {vdd - 0.1} AC 0"
 
 
-def held_fixture(clock, outp=HELD_LEVEL, outn=HELD_LEVEL):
-    """Supplies, IREF, outputs held by sources (a level each, as a source value), and the idle
-    pins at 0."""
+def fixture(clock, outputs):
+    """Supplies, IREF, the given output circuit, the clock and the idle pins at 0."""
     pins = MACRO_CALL.split()
     for index in range(5, 18):
         pins[index] = "0"
@@ -124,14 +123,20 @@ IREFS VDDA IREF 62.5u
 RIREFS VDDA IREF 10Meg
 CIREF IREF 0 2p
 
-* outputs held by sources, which read the port currents
-VOUTP OUTP 0 {outp}
-VOUTN OUTN 0 {outn}
-
+{outputs}
 * clock; RST_N, TRIM, the scan pins and DATA reach nothing once the logic is replaced
 {clock}
 {" ".join(pins)}
 """
+
+
+def held_fixture(clock, outp=HELD_LEVEL, outn=HELD_LEVEL):
+    """The fixture with the outputs held by sources (a level each, as a source value), which
+    read the port currents."""
+    return fixture(clock, f"""* outputs held by sources, which read the port currents
+VOUTP OUTP 0 {outp}
+VOUTN OUTN 0 {outn}
+""")
 
 
 def ports_netlist(levels):

@@ -60,28 +60,15 @@ def toggle_levels(delay):
 
 
 def loaded_fixture():
-    """Supplies, IREF and the macro's outputs into the tone bench's loads, CLK at 250 MHz."""
-    pins = model_params.MACRO_CALL.split()
-    for index in range(5, 18):
-        pins[index] = "0"
-    return f"""* supplies and reference
-VA VDDA 0 {{vdd}}
-VD VDDD 0 {{vddd}}
-IREFS VDDA IREF 62.5u
-RIREFS VDDA IREF 10Meg
-CIREF IREF 0 2p
-
-* outputs into the tone bench's loads
+    """The macro's outputs into the tone bench's loads, CLK at 250 MHz."""
+    clock = (f"VCLK SCLK 0 PULSE(0 {{vddd}} 2n 50p 50p 1.95n {PERIOD:g})\n"
+             f"RCLK SCLK CLK {stimulus.SOURCE_OHMS}")
+    return model_params.fixture(clock, f"""* outputs into the tone bench's loads
 ROUTP VDDA OUTP {LOAD_OHMS:g}
 COUTP OUTP 0 {LOAD_FARADS:g}
 ROUTN VDDA OUTN {LOAD_OHMS:g}
 COUTN OUTN 0 {LOAD_FARADS:g}
-
-* clock; RST_N, TRIM, the scan pins and DATA reach nothing once the logic is replaced
-VCLK SCLK 0 PULSE(0 {{vddd}} 2n 50p 50p 1.95n {PERIOD:g})
-RCLK SCLK CLK {stimulus.SOURCE_OHMS}
-{" ".join(pins)}
-"""
+""")
 
 
 def toggle_deck(workdir, settings=""):
