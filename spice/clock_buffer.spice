@@ -18,7 +18,8 @@ XN1N1 CKN CLKB VSS VSS sg13_lv_nmos w=1.8u l=0.13u
 XN1N2 CKN TM VSS VSS sg13_lv_nmos w=1.8u l=0.13u
 
 * CKN = CLK and not TM; the two trunk drivers below feed all 28 cells
-* sized for about 400 fF of gates and wire on each trunk, 20 ps skew budget
+* sized for up to about 400 fF on each trunk, 20 ps skew budget; the drawn trunks carry the
+* 28 latches' gates and about 86 fF of wire each
 * CKDB passes an always-on transmission gate sized as XB3, so both trunks switch together.
 * Without it CKDB led CKD by 130 ps at the slow corner, the latch gates injected their
 * charge in two halves of opposite sign, and a held code took 0.45 LSB kicks at every edge.

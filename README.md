@@ -16,8 +16,8 @@ output in normal mode, which keeps the end-point INL within 1 LSB.
  +---+---------------------------+           +--^---------^----+
      | 53 outputs, each through a kit buffer    | TRIMP   | TRIMN      +--------+
  +---v-------------------------------------+    |         |            |  bias  |
- | clock_buffer + 28 switch_cells           |----+---------+            +-+----+-+
- | (latch drivers, P/N/trim NMOS switches)  |---> OUTP, OUTN  (100 ohm    | VBM  | VBL
+ | switch_row (drawn): clock_buffer, trunks |----+---------+            +-+----+-+
+ | and 28 switch_cells, P/N/trim switches   |---> OUTP, OUTN  (100 ohm    | VBM  | VBL
  +---^---------------------^----------------+      and 2 pF each)         |      |
      | 15 units, 6 LSB bits | 7 calDAC bits                               |      |
  +---+----------------------+--+   +--------------------+                 |      |
@@ -109,9 +109,18 @@ The unit current-source array is drawn by layout/array.py from the kit's PCells:
 107.00 um (20,764 um^2), with the MSB segments and the VBM replica on a common-centroid grid of
 6 x 12 and the LSB cells and the VBL replica on a grid of 4 x 24, each with a ring of dummies.
 signoff/array.toml holds it to zero DRC errors in the kit's deck and an LVS match, and every
-bench simulates its extraction. The other blocks are not drawn yet.
+bench simulates its extraction.
 
 ![Array layout](doc/array_layout.png)
+
+The switch row is drawn by layout/switch_row.py: the 28 switch cells in the order of the
+array's ports, the clock buffer with CKD and CKDB on two balanced trees, and the mirrored OUTP
+and OUTN buses, 215.6 x 32.65 um (7,040 um^2). signoff/switch_row.toml holds it to zero DRC
+errors, an LVS match and C(OUTP) with every P switch on within 8 fF of C(OUTN) with every N
+switch on (-0.23 fF drawn), and every bench simulates its extraction. The calibration DAC,
+the comparator and the bias are not drawn yet.
+
+![Switch row layout](doc/switch_row_layout.png)
 
 ## Operating conditions
 
@@ -170,13 +179,13 @@ failed stands in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: bias, array, switch_cell, clock_buffer, caldac, comparator, and the levels above them (nuncal_core, nuncal_macro) |
-| layout/ | the array's klayout.db script and the script of its picture |
+| spice/ | one block a file: bias, array, switch_cell, clock_buffer, switch_row, caldac, comparator, and the levels above them (nuncal_core, nuncal_macro) |
+| layout/ | the klayout.db scripts of the array and the switch row, and the script of their pictures |
 | rtl/ | the logic, and the wrapper that runs it in ngspice through d_cosim |
 | model/ | the real-number model of the analog core, for Icarus |
 | flow/ | the logic's OpenROAD flow script, its configuration and constraints |
 | benches/ | the sign-off benches, their generators and post scripts, and block design benches |
 | measure/ | INL and DNL, settling, SFDR and unit ratios, used by the benches |
 | tests/ | tests of the measurements and post scripts, logic testbenches, planted faults |
-| signoff/ | the configurations (the converter, its reload run and the drawn array), the locked limits and the open items |
+| signoff/ | the configurations (the converter, its reload run, the drawn array and the drawn switch row), the locked limits and the open items |
 | doc/ | the datasheet, design notes, the design review and the plot script |
