@@ -6,8 +6,8 @@ no part in it, and the faults they could show were fixed in the plan. A second r
 plan added three more cases (R2). The first cut was then read as netlists and waveforms (FC),
 and the plan for the later parts once more (R3). The built brief was read as a customer and a
 designer would read it (RB), and the plan for the logic timing and the switch row once more
-(R4); the RB and R4 rows below are those that the logic timing, the datasheet and the CI time
-cover. This table keeps
+(R4); the RB and R4 rows below are those that the logic timing, the datasheet, the CI time
+and the drawn switch row cover. This table keeps
 each case with its fix and the test or run that covers it. Runs are named as ``signoff sim signoff/nuncal.toml BENCH
 --corner C``; figures of the FC and R3 rows are on the extracted array with the other blocks
 as schematics, those above them on the schematic.
@@ -175,10 +175,9 @@ as schematics, those above them on the schematic.
      - Goals bound the difference of the two benches' HD2 and HD3; the tone bench already
        prints both. The transition charge is fitted at each corner from a short transistor
        step in the model bench's own folder.
-     - goals ``model_tone_hd2_delta_db`` (open: -3.9 dB against -3 dB after three attempts)
-       and ``model_tone_hd3_delta_db`` (met, +0.4 dB), both from ``signoff sim
-       signoff/nuncal.toml model_tone --corner tt`` against the tone bench's figures (the
-       model's tone section of the design notes)
+     - goals ``model_tone_hd2_delta_db`` and ``model_tone_hd3_delta_db`` (met in the CI run of
+       commit 1b9a8ba at -0.05 and +0.05 dB, after the fourth attempt, RB-7; the model's tone
+       section of the design notes)
    * - R3-5
      - medium
      - A simulated clock cycle costs about 6.5 CPU seconds whatever its period, and the
@@ -274,6 +273,44 @@ as schematics, those above them on the schematic.
        tolerance, sample or row changed.
      - the CPU table in the design notes: 50 minutes (target 60) and 367 CPU minutes (the
        plan's aim of 350 missed by 17) in the clean-clone CI run of commit fcecdf5
+   * - RB-7
+     - medium
+     - The HD2 goal compared magnitudes near -82 dBc with a transistor tone run at a 1 ns
+       maximum step that was never checked with a finer one, and the model's charges came
+       from a step with the outputs held, which cannot show an error that needs the outputs
+       to move.
+     - The tone deck run once with a 20 ps step reads HD2 -80.80 dBc against -81.63 dBc at
+       1 ns on the same circuit (design notes, Model). A loaded toggle deck (three units into
+       the real loads at four background counts, 20 ps step) gives the MSB join charge a
+       further slope in the output level, the fourth attempt at the goal.
+     - goals ``model_tone_hd2_delta_db`` and ``model_tone_hd3_delta_db``; tests of the
+       toggle measurement (tests/test_model_toggle.py)
+   * - RB-8
+     - medium
+     - The model averaged the difference between a source's capacitance on and off an output
+       and had one switching delay per class, so per-unit skew was absent.
+     - A capacitance deck on the model's netlist reads each output with every source off it
+       and each of the 28 sources' share alone, and each output's pole follows the switches.
+       A deck of the drawn switch row alone reads every cell's instant at its ports, and each
+       unit takes its class's delay plus its own offset. On the first cut of the row the LSB
+       and calibration bits switched 40 to 80 ps after their class's reference.
+     - model rows and goals; tests of the capacitance and row readers
+       (tests/test_model_params.py)
+   * - RB-11
+     - low
+     - The output moved the wrong way before each full-scale step at slow (about 1.8 and
+       3.2 pV s), a code-dependent error that no figure reported.
+     - The settling bench prints glitch_rise_pvs and glitch_fall_pvs, the wrong-way area
+       before each step, and the datasheet gives both. No row limits them yet.
+     - settling figures (1.37 and 2.44 pV s at slow in the CI run of commit 1b9a8ba); tests of measure.settling.glitch_impulse
+   * - R4-1
+     - high
+     - A row on the skew of CKD at the latches would read exactly zero on a capacitance-only
+       extraction, and its planted slip would not be caught.
+     - The switch row's own configuration bounds C(OUTP) with every P switch on less C(OUTN)
+       with every N switch on at 8 fF (-0.23 fF drawn), and its planted slip swaps one MSB
+       cell's drains between the outputs, which LVS sees.
+     - row ``output_cap_mismatch`` and fault ``switch_row_drains`` (signoff/switch_row.toml)
    * - R4-2
      - high
      - A master-slave driver that captures on the falling edge would ignore every trial of the
@@ -304,7 +341,7 @@ as schematics, those above them on the schematic.
      - The interface figures would stay on the schematic once the switch row is drawn, and the
        SPICE and Liberty corners differ in temperature.
      - The SDC takes the fast bench's figures at the fast Liberty corner and the worst of the
-       three at the slow one (the reading sets NUNCAL_CORNER). The bench runs on the schematic
-       switch cells and clock buffer until the switch row is drawn, and moves onto the
-       extracted row with it.
+       three at the slow one (the reading sets NUNCAL_CORNER). The bench runs on the extracted
+       switch row and moves every cell of a class at once, so each search closes on the
+       class's worst cell, which it names.
      - interface rows; flow rows

@@ -87,10 +87,10 @@ def linearity_plot(folders, out):
     figure.legend(handles, labels, loc="lower center", ncol=len(labels), fontsize=7, frameon=False)
 
     corner, _, sample = folder.name.partition("_sample_")
-    inl_axis.set_title(f"Transistors, extracted array, {corner} sample {sample}, the worst trimmed INL "
-                       f"({inl_lsb:.2f} LSB) of {len(folders)} runs\n"
-                       "Before trim: 0, 1023 and both codes of each of the 15 carries. "
-                       "After trim: also 448 to 511.", fontsize=8)
+    inl_axis.set_title(f"Transistors, extracted array and switch row, {corner} sample {sample}, "
+                       f"the worst trimmed INL ({inl_lsb:.2f} LSB) of {len(folders)} runs\n"
+                       "Before trim: 0, 1023 and both codes of each carry; after trim also 448 to 511.",
+                       fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
@@ -190,7 +190,7 @@ def settling_plot(folder, out):
     axes[0].set_ylabel("output from final level (LSB)")
     handles, labels = axes[0].get_legend_handles_labels()
     figure.legend(handles, labels, loc="lower center", ncol=len(labels), fontsize=7, frameon=False)
-    figure.suptitle(f"Full-scale steps, extracted array: {folder.name}", fontsize=9)
+    figure.suptitle(f"Full-scale steps, extracted array and switch row: {folder.name}", fontsize=9)
     figure.tight_layout(rect=(0, 0.06, 1, 1))
     figure.savefig(out, dpi=DPI)
     plt.close(figure)

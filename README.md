@@ -30,65 +30,67 @@ output in normal mode, which keeps the end-point INL within 1 LSB.
 
 | Row | Limit | Worst | Where | Range | Source |
 |---|---|---|---|---|---|
-| inl | at most 1.0 LSB | 0.3486 | fast sample 2 | 0.1689 to 0.3486 (6 runs) | transistors, extracted array |
-| dnl | at most 0.75 LSB | 0.3426 | slow sample 2 | 0.1766 to 0.3426 (6 runs) | transistors, extracted array |
-| trim_cycles | at most 160 cycles | 145 | tt sample 1 | 145 to 145 (6 runs) | transistors, extracted array |
-| trim_saturated | at most 0 words | 0 | tt sample 1 | 0 to 0 (6 runs) | transistors, extracted array |
-| model_agreement | at most 0.2 LSB | 0.05303 | slow sample 2 | 0.03329 to 0.05303 (6 runs) | model against transistors |
-| inl_stretch (stretch) | at most 0.5 LSB | 0.3486 | fast sample 2 | 0.1689 to 0.3486 (6 runs) | transistors, extracted array |
-| model_inl | at most 1.0 LSB | 0.5293 | slow sample 6 | 0.1738 to 0.5293 (21 runs) | model |
-| model_dnl | at most 0.75 LSB | 0.3798 | tt sample 1 | 0.1373 to 0.3798 (21 runs) | model |
-| model_inl_stretch (stretch) | at most 0.5 LSB | 0.5293 | slow sample 6 | 0.1738 to 0.5293 (21 runs) | model |
-| sfdr | at least 60 dBc | 64.88 | slow sample 4 | 64.88 to 69.57 (7 runs) | model |
-| sfdr_stretch (stretch) | at least 66 dBc | 64.88 | slow sample 4 | 64.88 to 69.57 (7 runs) | model |
-| settling | at most 3.0 ns | 2.426 | slow |  | transistors, extracted array |
-| power | at most 8.0 mW | 3.413 | tt |  | transistors, extracted array |
+| inl | at most 1.0 LSB | 0.4457 | slow sample 1 | 0.2194 to 0.4457 (6 runs) | transistors, extracted array and switch row |
+| dnl | at most 0.75 LSB | 0.4597 | slow sample 1 | 0.193 to 0.4597 (6 runs) | transistors, extracted array and switch row |
+| trim_cycles | at most 160 cycles | 145 | tt sample 1 | 145 to 145 (6 runs) | transistors, extracted array and switch row |
+| trim_saturated | at most 0 words | 0 | tt sample 1 | 0 to 0 (6 runs) | transistors, extracted array and switch row |
+| model_agreement | at most 0.2 LSB | 0.06227 | slow sample 1 | 0.02473 to 0.06227 (6 runs) | model against transistors |
+| inl_stretch (stretch) | at most 0.5 LSB | 0.4457 | slow sample 1 | 0.2194 to 0.4457 (6 runs) | transistors, extracted array and switch row |
+| model_inl | at most 1.0 LSB | 0.4165 | fast sample 7 | 0.1718 to 0.4165 (21 runs) | model |
+| model_dnl | at most 0.75 LSB | 0.4295 | tt sample 4 | 0.1091 to 0.4295 (21 runs) | model |
+| model_inl_stretch (stretch) | at most 0.5 LSB | 0.4165 | fast sample 7 | 0.1718 to 0.4165 (21 runs) | model |
+| sfdr | at least 60 dBc | 63.77 | slow sample 7 | 63.77 to 68.97 (7 runs) | model |
+| sfdr_stretch (stretch) | at least 66 dBc | 63.77 | slow sample 7 | 63.77 to 68.97 (7 runs) | model |
+| settling | at most 3.0 ns | 2.435 | slow |  | transistors, extracted array and switch row |
+| power | at most 8.0 mW | 3.429 | tt |  | transistors, extracted array and switch row |
 | logic_power | at most 8.0 mW | 1.853 | flow bench |  | routed logic |
-| function | at most 1.0 LSB | 0.3828 | fast | 0.1914 to 0.3828 (3 runs) | transistors, extracted array |
-| function_tt | at least 60 dBc | 70.07 | tt |  | transistors, extracted array |
-| msb_sigma | at most 0.007  | 0.002539 | tt, sigma/mean of 30 samples |  | transistors, extracted array |
-| lsb_sigma | at most 0.01  | 0.004808 | tt, sigma/mean of 30 samples |  | transistors, extracted array |
+| function | at most 1.0 LSB | 0.3714 | fast | 0.1906 to 0.3714 (3 runs) | transistors, extracted array and switch row |
+| function_tt | at least 60 dBc | 70.63 | tt |  | transistors, extracted array and switch row |
+| msb_sigma | at most 0.007  | 0.002578 | tt, sigma/mean of 30 samples |  | transistors, extracted array and switch row |
+| lsb_sigma | at most 0.01  | 0.004985 | tt, sigma/mean of 30 samples |  | transistors, extracted array and switch row |
 | logic_bench | at most 0 failures | 0 | tt |  | Icarus, logic and model |
 | logic_reset | at most 0 outputs | 0 | tt |  | Icarus, logic and model |
 | slack_slow | at least 0 ns | 0.2066 | flow bench |  | routed logic |
 | slack_fast | at least 0 ns | 0.1155 | flow bench |  | routed logic |
 | route_violations | at most 0 violations | 0 | flow bench |  | routed logic |
-| reload_inl (ours) | at most 1.0 LSB | 0.2485 | tt, hot sweep (cold 0.2153) |  | transistors, extracted array |
-| reload_dnl (ours) | at most 0.75 LSB | 0.2679 | tt, hot sweep (cold 0.2284) |  | transistors, extracted array |
-| bias_ratio_sigma (ours) | at most 0.004  | 0.002167 | tt, sigma/mean of 30 samples |  | transistors, extracted array |
-| bias_ratio (ours) | at least 0.9925 and at most 1.0075  | 1.006 | fast | 1.003 to 1.006 (3 runs) | transistors, extracted array |
+| reload_inl (ours) | at most 1.0 LSB | 0.2191 | tt, hot sweep (cold 0.1604) |  | transistors, extracted array and switch row |
+| reload_dnl (ours) | at most 0.75 LSB | 0.2368 | tt, hot sweep (cold 0.1722) |  | transistors, extracted array and switch row |
+| bias_ratio_sigma (ours) | at most 0.004  | 0.002201 | tt, sigma/mean of 30 samples |  | transistors, extracted array and switch row |
+| bias_ratio (ours) | at least 0.9925 and at most 1.0075  | 1.006 | fast | 1.003 to 1.006 (3 runs) | transistors, extracted array and switch row |
 | driver_slack (ours) | at least 0.1 ns | 0.3651 | flow bench |  | routed logic |
-| clock_kick (ours) | at most 0.25 LSB | 0.1738 | slow | 0.16 to 0.1738 (3 runs) | transistors, extracted array |
-| startup_settle (ours) | at most 10 us | 0.7201 | fast | 0.5045 to 0.7201 (3 runs) | transistors, extracted array |
-| replica_overshoot (ours) | at most 10 % | 9.263e-08 | slow | 0 to 9.263e-08 (3 runs) | transistors, extracted array |
-| tone_hd2 (ours) | at most -60 dBc | -81.63 | tt |  | transistors, extracted array |
-| tone_hd3 (ours) | at most -60 dBc | -71.73 | tt |  | transistors, extracted array |
-| model_tone_sfdr (ours) | at least 60 dBc | 67.99 | tt |  | model, nominal |
-| model_tone_hd2 (ours) | at most -60 dBc | -85.57 | tt |  | model, nominal |
-| model_tone_hd3 (ours) | at most -60 dBc | -71.37 | tt |  | model, nominal |
-| interface_hold_fast (ours) | at most 0.15 ns | 0.1245 | fast |  | transistors, schematic |
-| interface_hold (ours) | at most 0.25 ns | 0.2418 | slow | 0.1245 to 0.2418 (3 runs) | transistors, schematic |
-| interface_setup_fast (ours) | at most -0.05 ns | -0.09094 | fast |  | transistors, schematic |
-| interface_setup (ours) | at most -0.05 ns | -0.09094 | fast | -0.1965 to -0.09094 (3 runs) | transistors, schematic |
+| clock_kick (ours) | at most 0.25 LSB | 0.1983 | slow | 0.1834 to 0.1983 (3 runs) | transistors, extracted array and switch row |
+| startup_settle (ours) | at most 10 us | 0.7202 | fast | 0.5047 to 0.7202 (3 runs) | transistors, extracted array and switch row |
+| replica_overshoot (ours) | at most 10 % | 3.517e-07 | slow | 0 to 3.517e-07 (3 runs) | transistors, extracted array and switch row |
+| tone_hd2 (ours) | at most -60 dBc | -81.86 | tt |  | transistors, extracted array and switch row |
+| tone_hd3 (ours) | at most -60 dBc | -70.63 | tt |  | transistors, extracted array and switch row |
+| model_tone_sfdr (ours) | at least 60 dBc | 70.58 | tt |  | model, nominal |
+| model_tone_hd2 (ours) | at most -60 dBc | -81.91 | tt |  | model, nominal |
+| model_tone_hd3 (ours) | at most -60 dBc | -70.58 | tt |  | model, nominal |
+| interface_hold_fast (ours) | at most 0.15 ns | 0.07373 | fast |  | transistors, extracted switch row |
+| interface_hold (ours) | at most 0.25 ns | 0.1128 | slow | 0.07373 to 0.1128 (3 runs) | transistors, extracted switch row |
+| interface_setup_fast (ours) | at most -0.05 ns | -0.06748 | fast |  | transistors, extracted switch row |
+| interface_setup (ours) | at most -0.05 ns | -0.06748 | fast | -0.1535 to -0.06748 (3 runs) | transistors, extracted switch row |
 
-Every figure above comes from one clean-clone run of `bash .ci/run` on commit fcecdf5 (an empty
+Every figure above comes from one clean-clone run of `bash .ci/run` on commit 1b9a8ba (an empty
 HOME, CI=true, the distribution's python3, the shared documents beside the clone), which runs
 `make test` and so `signoff run` on every configuration (build/signoff/*/spec/values.csv).
-That run took 2989 s (50 min) and 367 CPU min on 8 cores and exited 0:
-428 tests passed with 1 listed miss, the 13 logic tests passed, the array and the reload
-ended SIGNOFF PASS and the converter SIGNOFF OPEN, with only the goal model_tone_hd2_delta_db
-(-3.94 dB against -3) open in `signoff/pending`; all four of the converter's planted
-faults were caught. The design notes give each bench's CPU time (Run times). The logic meets
-its 4 ns clock at both Liberty corners and keeps 0.365 ns at the switch drivers' inputs
+That run took 3129 s (52 min) and 309 CPU min on 8 cores and exited 0:
+513 tests passed with 1 listed miss, the 13 logic tests passed, and the array, the switch row,
+the reload and the converter all ended SIGNOFF PASS with `signoff/pending` empty; the
+converter's four planted faults and each drawn block's layout fault were caught. The model's
+HD2 and HD3 on the tone record lie within 0.06 dB of the transistors' (goals within 3 dB). The
+stretch SFDR of 66 dBc is missed at two of seven seeds (worst 63.77 dBc); stretch rows are
+printed and do not gate. The design notes give each bench's CPU time (Run times). The logic
+meets its 4 ns clock at both Liberty corners and keeps 0.365 ns at the switch drivers' inputs
 against the interface bench's setup and hold. The power goal, analog and logic together, is
-3.41 + 1.85 = 5.27 mW against 8 mW.
-Transistor figures are on the extracted array (capacitance only) with the other blocks as
-schematics. Model figures come from the real-number model with parameters read at ports from the
-same netlist, corner and seed. Rows not met stand in `signoff/pending`, which CI prints.
+3.43 + 1.85 = 5.28 mW against 8 mW.
+Transistor figures are on the extracted array and switch row (capacitance only) with the
+calibration DAC, comparator and bias as schematics. Model figures come from the real-number
+model with parameters read at ports from the same netlist, corner and seed. Rows not met stand in `signoff/pending`, which CI prints.
 
 The transistor tone's 256-sample record quantises to a spur of its own at -67.2 dBc. Read as the
 circuit's samples are, through the record's own switching delay and output pole, the ideal
-record gives `sfdr_ideal_dbc` = 70.79 dBc against the circuit's 70.07 dBc, so the tone shows the
+record gives `sfdr_ideal_dbc` = 71.03 dBc against the circuit's 70.63 dBc, so the tone shows the
 60 dBc row met and little more. The specification's SFDR row
 belongs to the model's 4096-sample record with slow-corner parameters. The function bench runs
 without a trim, so its error carries the bias ratio's step of about 0.2 LSB at every carry.

@@ -10,10 +10,10 @@ end-point INL stays within 1 LSB.
 
 Every figure below names the run that made it and says whether it comes from transistors or
 from the real-number model. The CI run is one clean-clone run of `bash .ci/run` on commit
-fcecdf5, which runs the sign-off on every configuration in signoff/. Its transistor benches
-simulate the extracted unit array (capacitance only) with the other blocks as schematics, and
-its model benches run the model with parameters read at ports from the same netlist at each
-corner and seed.
+1b9a8ba, which runs the sign-off on every configuration in signoff/. Its transistor benches
+simulate the extracted unit array and switch row (capacitance only) with the calibration DAC,
+comparator and bias as schematics, and its model benches run the model with parameters read
+at ports from the same netlist at each corner and seed.
 
 ## Pins
 
@@ -60,7 +60,7 @@ DATA is taken on a rising CLK edge, decoded into the thermometer count, the six 
 table word of that count, and registered again on the next rising edge. The switch drivers
 pass the new state at the falling edge that follows. The output therefore moves 1.5 clock
 cycles (6 ns at 250 MHz) after the rising edge that took DATA, plus the switches' own delay,
-and a full-scale step is within 0.5 LSB 2.43 ns after that falling edge at the slow
+and a full-scale step is within 0.5 LSB 2.44 ns after that falling edge at the slow
 corner (settling row). The comparator draws no current, and the table and trim engine get no
 clock.
 
@@ -98,8 +98,13 @@ synchroniser, so a trim starts two cycles after the edge that sees it high.
 |---|---|---|
 | Full scale | 2 mA differential at IREF = 62.5 uA, 32 x IREF | design; IREF within 10% checked by `make iref` |
 | Output swing | each output from VDDA down to VDDA - 0.2 V into its 100 ohm | design |
-| Output resistance of the output that carries full scale (code 0 or 1023) | 74 kOhm | model bench ports run, tt sample 1, CI run |
-| Output capacitance of the macro, each output | 0.36 pF | same run, at 100 MHz |
+| Output resistance of the output that carries full scale (code 0 or 1023) | 71 kOhm | model bench ports run, tt sample 1, CI run |
+| Output capacitance of the macro, each output | 0.30 pF with no source on it, 0.39 pF with every source on it | same run, at 100 MHz |
+| Glitch impulse before a full-scale step, rising / falling, differential | 1.37 / 2.44 pV s | settling bench, slow, CI run |
+
+The glitch impulse is the area of the output's move the wrong way before a full-scale step,
+from the falling CLK edge until the output crosses back through its level before the step.
+The two directions differ, so it is a code-dependent error; no row limits it yet.
 
 Full scale follows IREF in proportion, and the trim and the linearity are ratios, so an IREF
 error is a gain error. Every figure above used 62.5 uA from a source of 10 Mohm and 2 pF. With
@@ -115,9 +120,9 @@ costing linearity.
 | Supply | Power at 250 MS/s, tt | Source |
 |---|---|---|
 | VDDA (array, bias, calDAC, loads) | 3.23 mW | tone bench, transistors, CI run |
-| VDDD (switch drivers, clock buffer) | 0.18 mW | tone bench, transistors, CI run |
+| VDDD (switch drivers, clock buffer) | 0.20 mW | tone bench, transistors, CI run |
 | VDDD (logic) | 1.85 mW | flow bench, routed logic at typical Liberty, an estimate |
-| Total | 5.27 mW | limit 8 mW |
+| Total | 5.28 mW | limit 8 mW |
 
 The tone bench plays a -1 dBFS tone, and the logic's estimate toggles DATA at random with the
 table and trim engine gated off.
@@ -130,24 +135,25 @@ before the trim writes the table. The tone and the sine run without a trim.
 
 | Figure | Limit | Worst | Worst before trim | Runs | Source |
 |---|---|---|---|---|---|
-| INL, end-point | 1.0 LSB | 0.35 (fast sample 2) | 0.66 | 3 corners, 2 seeds each | transistors |
-| DNL, carry steps included | 0.75 LSB | 0.34 (slow sample 2) | 0.75 | 3 corners, 2 seeds each | transistors |
-| INL, all 1024 codes | 1.0 LSB | 0.53 (slow sample 6) | 1.19 | 3 corners, 7 seeds each | model |
-| DNL, all 1024 codes | 0.75 LSB | 0.38 (tt sample 1) | 0.78 | 3 corners, 7 seeds each | model |
-| Model INL against transistors | 0.2 LSB | 0.053 | | 3 corners, 2 seeds each | model and transistors |
+| INL, end-point | 1.0 LSB | 0.45 (slow sample 1) | 0.65 | 3 corners, 2 seeds each | transistors |
+| DNL, carry steps included | 0.75 LSB | 0.46 (slow sample 1) | 0.70 | 3 corners, 2 seeds each | transistors |
+| INL, all 1024 codes | 1.0 LSB | 0.42 (fast sample 7) | 1.03 | 3 corners, 7 seeds each | model |
+| DNL, all 1024 codes | 0.75 LSB | 0.43 (tt sample 4) | 0.74 | 3 corners, 7 seeds each | model |
+| Model INL against transistors | 0.2 LSB | 0.062 | | 3 corners, 2 seeds each | model and transistors |
 | Trim length | 160 cycles | 145 | | 3 corners, 2 seeds each | transistors, logic cosimulated |
 | Saturated words | 0 | 0 | | 3 corners, 2 seeds each | transistors, logic cosimulated |
-| Full-scale settling to 0.5 LSB | 3.0 ns | 2.43 | | slow | transistors |
-| SFDR, -1 dBFS at 24.6 MHz | at least 60 dBc | 64.9 (slow sample 4) | | slow, 7 seeds | model |
-| SFDR, -1 dBFS at 24.4 MHz | at least 60 dBc | 70.1 | | tt, nominal | transistors, no trim |
-| Power, analog and drivers | 8 mW | 3.41 | | tt | transistors |
+| Full-scale settling to 0.5 LSB | 3.0 ns | 2.44 | | slow | transistors |
+| SFDR, -1 dBFS at 24.6 MHz | at least 60 dBc | 63.8 (slow sample 7) | | slow, 7 seeds | model |
+| SFDR, -1 dBFS at 24.4 MHz | at least 60 dBc | 70.6 | | tt, nominal | transistors, no trim |
+| Power, analog and drivers | 8 mW | 3.43 | | tt | transistors |
 | Power, logic | 8 mW | 1.85 | | typical Liberty | routed logic |
-| Largest error of a full-scale sine | 1.0 LSB | 0.38 (fast) | | 3 corners, nominal | transistors, no trim |
-| MSB unit current, sigma over mean | 0.7% | 0.25% | | tt, 30 seeds | transistors |
-| LSB unit current, sigma over mean | 1.0% | 0.48% | | tt, 30 seeds | transistors |
+| Largest error of a full-scale sine | 1.0 LSB | 0.37 (fast) | | 3 corners, nominal | transistors, no trim |
+| MSB unit current, sigma over mean | 0.7% | 0.26% | | tt, 30 seeds | transistors |
+| LSB unit current, sigma over mean | 1.0% | 0.50% | | tt, 30 seeds | transistors |
 
-The stretch goals are INL within 0.5 LSB, met on transistors (0.35 LSB) and missed on
-the model (worst 0.53 LSB), and SFDR of at least 66 dBc, missed (worst 64.9 dBc).
+The stretch goals are INL within 0.5 LSB, met on transistors (0.45 LSB) and on the model
+(0.42 LSB), and SFDR of at least 66 dBc, missed at two of the seven seeds (worst 63.8 dBc,
+set by the second harmonic; at two other seeds the third harmonic sets 66.7 and 67.9 dBc).
 
 The transistor sweep holds codes 0 and 1023, both codes of each of the 15 carries and every
 code of the middle segment (448 to 511), 94 codes after trim. Before trim it holds the end codes
@@ -157,7 +163,7 @@ model sweeps all 1024 codes.
 The plots are made by doc/plots.py from the run folders of the CI run. The linearity plot shows
 the transistor run with the largest INL after trim, the spectrum the slow-corner model seed
 with the lowest SFDR with its largest spur marked, and the settling plot each full-scale step at
-the slow corner inside its 0.5 LSB band. The array's picture is drawn by layout/plot.py.
+the slow corner inside its 0.5 LSB band. The layout pictures are drawn by layout/plot.py.
 
 ![INL and DNL before and after trim](linearity.png)
 
@@ -166,6 +172,8 @@ the slow corner inside its 0.5 LSB band. The array's picture is drawn by layout/
 ![Full-scale settling at the slow corner](settling.png)
 
 ![Array layout](array_layout.png)
+
+![Switch row layout](switch_row_layout.png)
 
 ## Production trim
 
@@ -236,6 +244,6 @@ lines come from separate replicas, d is set mostly by the MSB to LSB bias ratio:
 crossed, which gives the offset o on its own, and adds k d to word k, which moves every unit
 from the mean onto REF. What remains is the pedestal's error and the rounding of o.
 
-In the CI run the step before this correction (`carry_step_lsb`) was -0.53 to -0.23 LSB over the
+In the CI run the step before this correction (`carry_step_lsb`) was -0.39 to -0.06 LSB over the
 six transistor runs, and after it the mean DNL of the 15 carries (`mean_carry_dnl_lsb`) was
--0.05 to +0.11, +0.04 on average LSB.
+-0.08 to +0.21 LSB, +0.07 on average; the slow corner gave the two largest (+0.13 and +0.21).

@@ -115,6 +115,54 @@ note above). With that fix the same extracted array reads 2.43 ns.
 **A planted fault patch stopped applying** after edits moved its context lines. It is made
 again from the current script; `signoff run signoff/array.toml` reports it caught by LVS.
 
+## Drawn switch row
+
+layout/switch_row.py draws the switch row with the kit's PCells: the 28 switch cells at a
+6.93 um pitch in the order of the array's top-edge ports (MSB units 1 to 15, LSB bits 0 to 5,
+calibration bits 0 to 6), so the row spans the array's 194 um, and the clock buffer beyond the
+calibration end. Each cell has three tiers: the three switches (P, trim, N) with their tops
+aligned, the two NOR output stages, and the latch. Every switch drain rises on a Metal3 stub
+of the same length to the four Metal4 buses (TRIMP, OUTP, OUTN, TRIMN), and the P and N sides
+of each cell mirror each other, so the two outputs see the same wiring. CKD and CKDB run as two
+balanced trees on Metal5, 111 um of wire from the root to every latch, each over a VSS line and
+with a VSS line between them. The common-source ports sit at the row's bottom edge under their
+cells; the routes to the array keep their estimated loads in nuncal_core until the two are
+assembled. The row is 215.6 x 32.65 um (7,040 um^2) and carries 1,245 fF of extracted
+wiring. `signoff run signoff/switch_row.toml` passes DRC in the kit's deck and LVS, and its row
+output_cap_mismatch, C(OUTP) with every P switch on less C(OUTN) with every N switch on, reads
+-0.23 fF at all three corners against a bound of 8 fF (figure in doc/switch_row_layout.png).
+The trim switch's gate is fed from both sides of each cell: with it fed from the P side the
+first cut read +0.52 fF, which was two asymmetries of 4 to 5 fF that happened to cancel.
+
+**The first extracted row failed settling and the clock kick at slow.** The settling bench
+read time_ns 11.97 and clock_kick_lsb 2.97 (`signoff sim signoff/nuncal.toml settling --corner
+slow`). The output took a 1.8 mV spike when the data inputs moved while the latches were
+closed. Each cell's data line and its complement ran 0.2 to 0.5 um from the latch nodes and
+switch gates (D to Y 0.49 fF, D to X 0.29 fF, DB to Y 0.68 fF, DB to GP 0.11 fF), so a data
+edge moved the held latch nodes by
+35 to 40 mV and the on switches' gates by 5 mV. Removing those capacitances from a copy of the
+extracted netlist took the spike to 0.10 mV. The two clock trees were also drawn on top of each
+other, 118 fF between CKD and CKDB, which slowed CKD's edge from 138 to 420 ps. The fix is in
+the layout: separate trees on Metal5 over VSS (4 fF between them), the transmission gates'
+data and latch contacts 0.7 um apart, and supply lines between the data and latch wiring and
+between X and Y. What remains between D and X (0.09 fF) is mostly inside the transmission gate
+itself. Sharper clock edges first raised the kick of a held code to 0.34 LSB, because the trees
+still coupled into X and Y; the trees over VSS brought it to 0.20. The same bench now reads
+time_ns 2.435 and clock_kick_lsb 0.198 at slow (0.186 at tt, 0.183 at fast), by hand on the
+final layout and the same in the CI run of commit 1b9a8ba. Experiments on copies of an intermediate extraction showed that the coupling
+among a cell's own latch and driver nodes sets most of the remaining kick; realigning CKD and
+CKDB by resizing the trunk drivers did not lower it.
+
+**Linearity moved at slow with the drawn row.** In the CI run of commit 1b9a8ba the trimmed
+INL is 0.39 and 0.45 LSB and the DNL 0.36 and 0.46 LSB at slow (0.17 to 0.35 and 0.18 to 0.34
+over all six runs of fcecdf5), and the mean DNL of the 15 carries after trim is +0.13
+and +0.21 LSB there, against -0.08 to +0.11 at tt and fast. The rows and the 0.5 LSB stretch
+are met, and the model agrees with the transistor sweep within 0.062 LSB at the same seeds. We
+have not found the cause. The trim and the normal-mode sweep use different switches of the
+same cell (the trim switch into TRIMP or TRIMN, the P and N switches in normal mode), so a
+static difference between those paths on the drawn row would show as a carry step; no bench
+yet compares them.
+
 ## Trim
 
 **Every carry kept a step of about -0.12 LSB after trim.** A search keeps a trial bit while
@@ -404,37 +452,62 @@ cycles, with which it ran through by hand (and with 148 cycles in that CI run).
 **The step deck keeps its 20 ps step.** At a 40 ps maximum step it ran in about half the time,
 but the fitted charges moved by 11 to 37% (slow sample 1), so we kept 20 ps.
 
-CPU time of each bench in the clean-clone CI run of commit fcecdf5, read by sampling every
-process's CPU time and working folder under /proc every 2 s during the run (a script outside
+**The drawn switch row and the model's new decks.** With the switch row drawn, every
+converter bench simulates its extraction (608 devices and 2,500 wiring capacitors in place of
+the schematic cells and five wire estimates), and the model bench runs three more transistor
+decks wherever it fits the charges (seven slow runs and model_tone): the capacitance deck
+(about 1 CPU min), the row deck (about 1.5 CPU min, one cell stepped an edge, up only, which
+halved it) and the loaded toggle (about 1.5 CPU min). The model's runs took 52 CPU min in all
+against 28. The transistor runs did not grow: a linearity run took 23 to 26 CPU min against 32
+to 34, and the tone 16.5 against 24.2. We did not find out how much of that comes from the
+extraction and how much from the machine, which ran the two CI runs on different days.
+
+CPU time of each bench in the clean-clone CI run of commit 1b9a8ba, read by sampling every
+process's CPU time and working folder under /proc every 5 s during the run (a script outside
 the project), and summed over each run folder's processes:
 
 | Bench | Configuration | Runs | CPU min a run | CPU min in all |
 |---|---|---|---|---|
-| linearity | nuncal | 6 | 32.0 to 33.7 | 196.4 |
-| reload | reload | 1 | 36.8 | 36.8 |
-| model | nuncal | 21 | 0.5 to 3.1 | 28.1 |
-| tone | nuncal | 1 | 24.2 | 24.2 |
-| function | nuncal | 3 | 5.9 to 6.7 | 18.9 |
-| startup | nuncal | 3 | 4.5 to 4.8 | 14.1 |
-| flow | nuncal | 1 | 11.1 | 11.1 |
-| settling | nuncal | 3 | 3.3 to 3.9 | 10.9 |
-| replica_step | nuncal | 3 | 2.0 to 2.2 | 6.2 |
-| interface | nuncal | 3 | 1.8 to 2.2 | 5.9 |
-| model_tone | nuncal | 1 | 2.1 | 2.1 |
-| units | nuncal | 33 | 0.0 to 0.1 | 1.5 |
-| logic | nuncal | 1 | 0.5 | 0.5 |
-| planted faults | nuncal | 4 | | 3.1 |
-| DRC, LVS, extraction, tests, builds | all | | | 2.1 |
-| all | | | | 361.8 |
+| linearity | nuncal | 6 | 23.2 to 25.8 | 145.4 |
+| model | nuncal | 21 | 0.3 to 7.2 | 51.9 |
+| reload | reload | 1 | 26.0 | 26.0 |
+| tone | nuncal | 1 | 16.5 | 16.5 |
+| function | nuncal | 3 | 4.0 to 4.4 | 12.5 |
+| startup | nuncal | 3 | 3.1 to 3.2 | 9.5 |
+| settling | nuncal | 3 | 2.1 to 2.5 | 6.8 |
+| model_tone | nuncal | 1 | 6.0 | 6.0 |
+| flow | nuncal | 1 | 5.5 | 5.5 |
+| replica_step | nuncal | 3 | 1.5 to 1.8 | 4.9 |
+| interface | nuncal | 3 | 1.6 | 4.8 |
+| units | nuncal | 29 | 0.0 to 0.1 | 1.4 |
+| switch_row_cap | switch_row | 3 | 0.0 to 0.1 | 0.3 |
+| logic | nuncal | 1 | 0.1 | 0.1 |
+| planted faults | nuncal, array, switch_row | 6 | | 6.0 |
+| DRC, LVS, extraction, tests, builds | all | | | 1.7 |
+| all | | | | 299.4 |
 
-The run took 2989 s (50 min) of wall time and 367 CPU min by `time` around `.ci/run`; the
-table's sum (362 CPU min) misses the last 2 s of each process and processes shorter than that.
-The six linearity runs had ended 40 min in, the reload, which ran beside the converter's
-configuration from the start, 43 min in, and the converter's last bench 48 min in; its planted
-faults and the reports took the rest. The wall time holds 10 minutes inside the 60-minute
-target. The plan's aim of 350 CPU minutes is missed by 17. The first CI run of this work, with
-KLU for the converter too, took 317 CPU min, but one of its linearity runs stopped 0.8 us
-before its end (above), so that figure reads somewhat low.
+The run took 3129 s (52 min) of wall time and 309 CPU min by `time` around `.ci/run`; the
+table's sum (299 CPU min) misses up to 5 s of each process and processes shorter than that.
+It meets the plan's 60 minutes and 350 CPU minutes. The wall time is set by the order of the
+rows: the tone, which signoff starts after the six linearity runs and the 21 model runs, ran
+on an otherwise idle machine near the end, then the planted faults (6 min, most of it the
+model_tone rerun of bias_lsb_copy_width) and the switch row's configuration. The earlier CI run
+of commit fcecdf5 took 2989 s and 367 CPU min; its table follows.
+
+| Bench | Runs | CPU min in all (fcecdf5) |
+|---|---|---|
+| linearity | 6 | 196.4 |
+| reload | 1 | 36.8 |
+| model | 21 | 28.1 |
+| tone | 1 | 24.2 |
+| function | 3 | 18.9 |
+| startup | 3 | 14.1 |
+| flow | 1 | 11.1 |
+| settling | 3 | 10.9 |
+| replica_step | 3 | 6.2 |
+| interface | 3 | 5.9 |
+| other | | 9.2 |
+| all | | 361.8 |
 
 ## Reload with mismatch
 
@@ -510,6 +583,25 @@ enters the joining and the leaving side. The comparator's noise is the block's .
 (88 uV rms at the trim loads at typical, 0.15 word), which ngspice cannot simulate in a
 transient.
 
+Since the switch row is drawn, the model takes two more of its terms from the row's
+extraction, read at ports, and the decks run only where the charges are measured (the model
+bench at the slow corner and the model_tone bench). The capacitance deck starts from the ports
+deck's operating point and reads, at 100 MHz, each output with every source off it and the
+change as each of the 28 sources alone joins it. At slow an MSB unit adds 4.5 to 5.7 fF, an
+LSB bit 1.0 to 9.6 fF and a calibration bit 0.3 to 1.6 fF, OUTP and OUTN within 0.02 fF of
+each other. The single-source steps sum to 109 fF, but every source on OUTP at once adds only
+64 fF, because the extracted array couples neighbouring drain wires (21 fF between CM1 and
+CM2). The model keeps the single-source values, and each output's pole follows the state of
+the switches, with the output voltage kept where its capacitance steps. These capacitances
+move the model's spectrum by at most 0.02 dB. The row deck is the switch row alone with a
+bench sink at each source port, its outputs held, and one cell moved from OUTN to OUTP at
+each falling CLK edge; each cell's instant is the mean of its two ports' half-way crossings,
+with a quiet edge's clock kick taken off first. A cell's delay in the model is its class's
+delay from the step deck plus its offset from that class's reference in the row deck. On the
+drawn row at slow the MSB units lie within -2.6 and +3.8 ps of each other, but LSB bits 0 to
+3 and calibration bits 1 to 5 switch 40 to 80 ps after the LSB class's reference, which moves
+the model's HD3 at slow by about 4 dB (first cut of the row, before its coupling fix).
+
 The comparator offset of the model bench is the preamplifier's DC balance on the same netlist.
 The StrongARM's own offset, referred to the input through the preamplifier's gain of about 4.4,
 is left out, so the figure is an estimate. It cancels in every trim result through the chopped
@@ -541,16 +633,18 @@ measured the latches' hold at every corner, and the SDC now asks 0.15 ns at the 
 corner and 0.25 ns at the slow one (Interface to the drivers).
 
 **The model's tone against the transistor tone.** The goals hold the model's HD2 and HD3 on
-the tone bench's 256-sample record within 3 dB of the transistor's. Three attempts are
-recorded; HD3 now meets its goal and HD2 misses its 3 dB bound by 0.94 dB:
+the tone bench's 256-sample record within 3 dB of the transistor's. Four attempts are
+recorded:
 
 | Attempt | Model HD2 / HD3 (dBc) | Transistor HD2 / HD3 (dBc) |
 |---|---|---|
 | 1. one switching instant and charge per um for all cells | none / -78.4 | -81.9 / -71.7 |
 | 2. a delay and charge per class (MSB, LSB), data 0.6 ns after the edge | none (-192) / -80.7 | -81.6 / -71.7 |
 | 3. a charge per output and direction with a slope in the output's level, from a 3-unit step at two output spreads | -85.6 / -71.4 | -81.6 / -71.7 |
+| 4. a further join-charge slope from a loaded toggle, on the drawn switch row with per-source capacitance and per-cell instants | -81.91 / -70.58 | -81.86 / -70.63 |
 
-(tt, nominal parameters, `signoff sim signoff/nuncal.toml model_tone --corner tt`; the
+(tt, nominal parameters, `signoff sim signoff/nuncal.toml model_tone --corner tt`, and for
+attempt 4 both benches in the clean-clone CI run of commit 1b9a8ba; the
 transistor figures of attempts 2 and 3 are from the tone bench in the CI run of commit
 c7e30aa, whose circuit the later commits do not change; those of attempt 1 from
 `signoff sim signoff/nuncal.toml tone --corner tt` with the earlier 190 ps clock-to-output
@@ -583,15 +677,33 @@ with a known answer (tests/test_model_params.py). The step deck simulates 40 ns 
 20 ns (77 s at tt, a run by hand). With the direction split alone the model's HD2 was -91.2 dBc; adding the level
 slope moved HD3 to -72.1 dBc and HD2 to -88.6 dBc; the 3-unit step moved HD2 to -85.6 dBc.
 
-What is left of HD2: we regressed the remaining difference as before. The signed code step
-times the output level gives -86 dBc of it, the squared step -93 dBc. That term is an
-output-level dependence of the switching instant of about 0.7 ps between mid-scale and full
-scale, a delay-like change that reverses with the direction of the step. The held-output step
-did not show it: a further step at tt with the other 12 units on OUTP instead of OUTN moved
-the charges' delay-like part by 1.4%, by our estimate some 45 times too little. The transistor's HD2 at
--81.6 dBc appears to rest on sub-picosecond timing that a held-output step does not resolve, so the
-HD2 goal stays open in signoff/pending with its figure. These were single tt runs on one
-commit, read by a script that is not part of the product.
+After attempt 3 we left a script of our own out of the product, and the notes no longer lean
+on its regression. What the committed benches show is this. The tone bench itself moves with
+its time step: run with a 20 ps maximum step instead of its 1 ns (a run by hand of the tone
+deck of commit 2a0a4d9, schematic switch cells and estimated loads, 28.9 CPU min against
+24.2), it reads HD2 -80.80 dBc, HD3 -71.11 dBc and SFDR 70.02 dBc, against -81.63, -71.73 and
+70.07 dBc at 1 ns in the CI run of fcecdf5 on the same circuit. The 0.8 dB on HD2 is a quarter
+of the goal's band, so the goal is judged against a transistor figure that is itself good to
+about 1 dB. CI keeps the 1 ns step, because the tone's rows have more than 10 dB of margin.
+
+Attempt 4 is a loaded toggle (benches/model_toggle.py, measure/toggle.py). The step deck holds
+both outputs with sources, so it cannot show an error that needs the output to move. The
+toggle deck takes the same netlist into the real loads (100 ohm to VDDA and 2 pF on each
+output) and toggles units 1 to 3 up and back with 0, 4, 8 and 12 other units on OUTP, with a
+20 ps step. For each toggle it takes the area of the differential output beyond an ideal step
+through the model's own output poles at the model's switching instant, and fits that area
+against the spread of the outputs ahead of the edge. The part of the slope that the step
+deck's charge slopes do not already give becomes a further slope of the MSB join charge
+(msb_q_toggle_slope, +5.4e-17 and -4.9e-17 C/um/V on OUTP and OUTN at tt). It moves a
+toggle's effective instant by about 1 ps over a 0.3 V spread, in opposite directions for
+the two edges. The fit is not strong: the term is a 13 to 15% difference between two slopes,
+and the four points bend from their line by about 7% of their span. In the clean-clone CI
+run of commit 1b9a8ba, on the drawn switch row, the model reads HD2 -81.91 dBc and HD3
+-70.58 dBc against the transistor tone's -81.86 and -70.63 dBc, so both goals are met (-0.05
+and +0.05 dB) and signoff/pending is empty. Most of the move came with the drawn row and its
+per-source capacitance and per-cell instants: on an intermediate extraction of the row the
+model read -78.42 dBc without the toggle term and -80.75 dBc with it (model_tone by hand). The
+final row was not run without the term, so the share of each is not known.
 
 The charge slope costs the model's spectrum some margin, as it should: the model bench at the
 slow corner (`signoff sim signoff/nuncal.toml model --corner slow`, 7 seeds, before the commit
@@ -601,6 +713,13 @@ spur is its second harmonic (-64.9 dBc); HD3 lies between -72.6 and -74.9 dBc ov
 samples. INL 0.22 to 0.53 LSB and DNL 0.15 to 0.36 LSB stay within their rows, and the planted
 fault bias_lsb_copy_width still takes model_tone_sfdr to 51.3 dBc (`signoff sim` on a patched
 copy).
+
+On the drawn switch row in the clean-clone CI run of commit 1b9a8ba the seven slow seeds give
+SFDR 63.77 to 68.97 dBc. Two seeds miss the 66 dBc stretch: sample 7 at 63.77 and sample 5 at
+64.80 dBc, both set by the second harmonic. At samples 2 and 3 the third harmonic sets 67.90
+and 66.73 dBc; on the first cut of the row the per-cell instants of the LSB and calibration
+bits alone moved HD3 at slow by about 4 dB (RB-8 above). INL 0.17 to 0.42 LSB and DNL 0.11 to
+0.43 LSB over the 21 model runs stay within their rows.
 
 ## Logic flow
 
@@ -731,38 +850,39 @@ passes (384, 64 and 39 violations, then 2, 2 and 1 for six passes, then none). T
 
 The logic launches msb_d, lsb_d and cal_d on the CLK rising edge that also closes the switch
 drivers' latches, and each reaches its driver through a kit buffer. The interface bench
-(benches/interface.spice, schematic) drives the clock buffer with its two trunks loaded by
-all 28 switch cells and the core's wire estimates, and tests MSB unit 1, LSB bit 0 and
-calibration DAC bit 0, the weakest output stages of their classes, with the data entering at
-the kit buffer's input through an 80 ps edge, as at the logic's port. Each cell's common-source
-node sinks its unit's current from a bench source in place of the array. A bisection of 8
-steps for each data direction moves the data edge: setup is how long before the CLK pin falls
-the data must arrive so that the switch gates' 50% crossing moves by at most 10 ps from its
-place with early data, and hold is how long after the CLK pin rises the data must stay so that
-the latched gates move by at most 10% of VDDD. `option trtol=1` keeps the crossing's run to
-run noise under 2 ps; without it the crossing moved by up to 10 ps between runs with equally
-early data.
+(benches/interface.spice) drives the drawn switch row, whose extraction carries the clock
+buffer, both trunks and every latch, with the core's remaining wire estimates, and moves the
+data of every cell of a class at once, each through its own kit buffer, with an 80 ps edge
+as at the logic's port. A trial passes only when every cell of the class passes, so each
+search closes on the class's worst cell, and the post script names that cell. Each cell's
+common-source node sinks its unit's current from a bench source in place of the array. A
+bisection of 8 steps for each data direction moves the data edge: setup is how long before
+the CLK pin falls the data must arrive so that the switch gates' 50% crossing moves by at most
+10 ps from its place with early data, and hold is how long after the CLK pin rises the data
+must stay so that the latched gates move by at most 10% of VDDD. `option trtol=1` keeps the
+crossing's run to run noise under 2 ps; without it the crossing moved by up to 10 ps between
+runs with equally early data.
 
 | Corner | CLK to CKD rising | CLK to CKD falling | Setup | Hold (MSB / LSB / calDAC) |
 |---|---|---|---|---|
-| tt | 0.321 | 0.205 | -0.126 | 0.160 (0.132 / 0.160 / 0.160) |
-| slow | 0.501 | 0.307 | -0.197 | 0.242 (0.183 / 0.242 / 0.242) |
-| fast | 0.228 | 0.152 | -0.091 | 0.125 (0.101 / 0.121 / 0.125) |
+| tt | 0.295 | 0.207 | -0.095 | 0.089 (0.082 / 0.089 / 0.089) |
+| slow | 0.469 | 0.321 | -0.153 | 0.113 (0.086 / 0.105 / 0.113) |
+| fast | 0.207 | 0.152 | -0.067 | 0.074 (0.066 / 0.074 / 0.070) |
 
-Figures in ns from the clean-clone CI run of commit 288213b (schematic), the same to the last
-digit as the runs by hand with `signoff sim signoff/nuncal.toml interface`, which took 2.0 to
-2.4 CPU min a corner.
+Figures in ns from the clean-clone CI run of commit 1b9a8ba (extracted switch row), about
+1.6 CPU min a corner. On the schematic the bench tested MSB
+unit 1, LSB bit 0 and calibration DAC bit 0 and read at slow setup -0.197 and hold 0.242 ns
+(0.183 / 0.242 / 0.242) in the CI run of commit 288213b, with 70 fF estimated on each trunk.
+On the drawn row the worst hold cells are the larger LSB and calibration bits, not bit 0.
 
-The small cells set the hold, because data that slips through a closing latch moves their weak
-gates furthest. CKD rises about 1.6 times slower than it falls (the NOR's series pull-up), so
-the latches close late against the logic's launch. The SDC's numbers are the measured worst
-rounded up to 0.05 ns: hold 0.15 ns at the fast Liberty corner (fast bench) and 0.25 ns at
-the slow one (worst of three), and setup -0.05 ns at both (data may arrive up to 0.05 ns after
-the CLK pin falls). The rows interface_hold_fast, interface_hold, interface_setup_fast and
-interface_setup bound the bench at those numbers, so a change to the clock buffer or the switch
-cell that would void the SDC fails CI. The cosimulation's clock bridge (0.6 ns, the logic's
-clock-to-output delay in every transistor bench) lies between 0.25 ns and 2.05 ns, as the
-routed logic's outputs do. The bench runs on the schematic until the switch row is drawn.
+CKD rises slower than it falls (the NOR's series pull-up), so the latches close late against
+the logic's launch. The SDC's numbers are the measured worst rounded up to 0.05 ns: hold
+0.15 ns at the fast Liberty corner (fast bench) and 0.25 ns at the slow one (worst of three),
+and setup -0.05 ns at both (data may arrive up to 0.05 ns after the CLK pin falls). The rows
+interface_hold_fast, interface_hold, interface_setup_fast and interface_setup bound the bench
+at those numbers, so a change to the clock buffer or the switch row that would void the SDC
+fails CI. The cosimulation's clock bridge (0.6 ns, the logic's clock-to-output delay in every
+transistor bench) lies between 0.25 ns and 2.05 ns, as the routed logic's outputs do.
 
 ## The CI runs of the model and flow
 
