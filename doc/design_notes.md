@@ -87,7 +87,8 @@ the fixed circuit reads within 0.04 ns of its 20 ps figure. The settling deck no
 step at 20 ps, which costs about 2.5 CPU minutes a run. The function and tone decks still run
 with the 1 ns step, because a 20 ps cap would cost the tone several times its 24 minutes; their
 figures come from held levels and whole-period averages, but the transition area inside each
-tone sample is taken with the same coarse step and has not been checked with a finer one.
+tone sample is taken with the same coarse step. One tone run with a 20 ps step moved HD2 by
+0.8 dB and HD3 by 0.6 dB (Model, below).
 
 ## Drawn array
 
@@ -650,12 +651,9 @@ c7e30aa, whose circuit the later commits do not change; those of attempt 1 from
 `signoff sim signoff/nuncal.toml tone --corner tt` with the earlier 190 ps clock-to-output
 delay.) The ideal record alone gives HD3 of -77.2 dBc and no HD2.
 
-After attempt 2 we fitted the difference between the transistor samples and the model's,
-sample by sample, against features of each transition. A term in the code step alone (a
-longer delay) explains 90% of it but makes no harmonic. Terms in the code step times the
-output level and times its square explain the rest and reproduce the difference's HD2
-(-82.4 dBc) and HD3 (-73.1 dBc). The model's charge was fixed per switched width and averaged
-over both directions, so it could make neither.
+After attempt 2 the model's charge was fixed per switched width and averaged over both
+directions, so it could give no second harmonic. Attempt 3 split it by direction and gave it a
+slope in the output level.
 
 Attempt 3 came from four extra runs of the step deck at tt with the outputs held at other
 levels (both at VDDA - 0.03 V, both at VDDA - 0.17 V, and each of the two 0.14 V apart),
@@ -677,13 +675,12 @@ with a known answer (tests/test_model_params.py). The step deck simulates 40 ns 
 20 ns (77 s at tt, a run by hand). With the direction split alone the model's HD2 was -91.2 dBc; adding the level
 slope moved HD3 to -72.1 dBc and HD2 to -88.6 dBc; the 3-unit step moved HD2 to -85.6 dBc.
 
-After attempt 3 we left a script of our own out of the product, and the notes no longer lean
-on its regression. What the committed benches show is this. The tone bench itself moves with
-its time step: run with a 20 ps maximum step instead of its 1 ns (a run by hand of the tone
+The transistor figure that the goal reads moves with the tone bench's own time step: run with
+a 20 ps maximum step instead of its 1 ns (a run by hand of the tone
 deck of commit 2a0a4d9, schematic switch cells and estimated loads, 28.9 CPU min against
 24.2), it reads HD2 -80.80 dBc, HD3 -71.11 dBc and SFDR 70.02 dBc, against -81.63, -71.73 and
-70.07 dBc at 1 ns in the CI run of fcecdf5 on the same circuit. The 0.8 dB on HD2 is a quarter
-of the goal's band, so the goal is judged against a transistor figure that is itself good to
+70.07 dBc at 1 ns in the CI run of fcecdf5 on the same circuit. The 0.8 dB on HD2 is about a
+quarter of the goal's 3 dB bound, so the goal is judged against a transistor figure that is itself good to
 about 1 dB. CI keeps the 1 ns step, because the tone's rows have more than 10 dB of margin.
 
 Attempt 4 is a loaded toggle (benches/model_toggle.py, measure/toggle.py). The step deck holds
