@@ -4,7 +4,7 @@ Design review
 The plan was read against the specification before any circuit was drawn, by readers who had
 no part in it, and the faults they could show were fixed in the plan. A second reading of the
 plan added three more cases (R2). The first cut was then read as netlists and waveforms (FC),
-and the plan for the later parts once more (R3). The built brief was read as a customer and a
+and the plan for the later parts once more (R3). The built design was read as a customer and a
 designer would read it (RB), and the plan for the logic timing and the switch row once more
 (R4); the RB and R4 rows below are those that the logic timing, the datasheet, the CI time
 and the drawn switch row cover. This table keeps
