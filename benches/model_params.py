@@ -27,9 +27,8 @@ UNIT_CURRENT = 2e-3 / 1024
 TRIM_NODE_CURRENT = 80 * UNIT_CURRENT      # REF and pedestal, the balance point of a search
 MSB_SWITCH_UM = 16.0
 
-# source ports between the array or the calibration DAC and the switch row
-SOURCE_PORTS = ([f"CM{u}" for u in range(1, UNITS + 1)] + [f"CL{b}" for b in range(BITS)]
-                + [f"CB{b}" for b in range(CAL_BITS)])
+# source ports between the array or the calibration DAC and the switch row, in the row's order
+SOURCE_PORTS = [port for _, _, port, _ in model_row.CELLS]
 
 # Logic outputs into the kit buffers, in the macro's order
 LOGIC_OUTPUTS = ([f"msb_d{u}" for u in range(15, 0, -1)] + [f"msb_t{u}" for u in range(15, 0, -1)]
@@ -231,8 +230,7 @@ def capacitance_deck(operating_point, settings=""):
     if not guesses:
         raise ValueError(f"{operating_point} holds no node voltages")
     omega = "(2 * 3.141592653589793 * 1e8)"
-    data = dict(zip(SOURCE_PORTS, [f"msb_d{u}" for u in range(1, UNITS + 1)] + [f"lsb_d{b}" for b in range(BITS)]
-                    + [f"cal_d{b}" for b in range(CAL_BITS)]))
+    data = {port: pin.lower() for _, _, port, pin in model_row.CELLS}
 
     def move(port, level):
         return f"alter v.xdut.vq_{data[port]} dc = {level}"
@@ -405,9 +403,7 @@ def run_ngspice(workdir, name, deck):
 
 def port_parameters(output):
     """Model parameters from the ports deck's log."""
-    cells = ([("i_msb", u, f"cm{u}") for u in range(1, UNITS + 1)]
-             + [("i_lsb", b, f"cl{b}") for b in range(BITS)]
-             + [("i_cal", b, f"cb{b}") for b in range(CAL_BITS)])
+    cells = [(f"i_{kind}", index, port.lower()) for kind, index, port, _ in model_row.CELLS]
     extras = [("i_dummy", 0, "dummy"), ("i_quarter", 0, "quarter"), ("i_pedestal", 0, "pedestal")]
     names = ["v_high", "v_low", "r_trim", "balance_current", "c_core_p", "c_core_n"]
     names += [f"{cell}_{level}" for _, _, cell in cells + extras for level in ("high", "low")]
@@ -437,9 +433,7 @@ def source_capacitances(output):
     """Each output's capacitance with every source on the other side, and each source's on
     minus off capacitance on either side, from the capacitance deck's log. Index 0 of
     c_core_off is OUTP, 1 is OUTN."""
-    cells = ([("msb", u, f"cm{u}") for u in range(1, UNITS + 1)]
-             + [("lsb", b, f"cl{b}") for b in range(BITS)]
-             + [("cal", b, f"cb{b}") for b in range(CAL_BITS)])
+    cells = [(kind, index, port.lower()) for kind, index, port, _ in model_row.CELLS]
     names = ["c_off_p", "c_off_n"] + [f"c_{cell}_{side}" for _, _, cell in cells for side in ("p", "n")]
     figures = read_figures(output, required=names)
     off = {"p": figures["c_off_p"], "n": figures["c_off_n"]}

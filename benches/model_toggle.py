@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from benches import model_params, stimulus
+from benches import model_params, model_row, stimulus
 from measure.readers import read_wrdata
 from measure.toggle import level_fit, toggle_error
 
@@ -99,9 +99,8 @@ def side_poles(values, count, toggled_on_p):
     against the side's output conductance, and 2 pF with the core's capacitance with every
     source off and each source's own on that side."""
     on_p = set(range(4, 4 + count)) | (set(TOGGLED) if toggled_on_p else set())
-    sources = [("msb", u, u in on_p) for u in range(1, 16)]
-    sources += [("lsb", b, False) for b in range(6)]
-    sources += [("cal", b, b == 6) for b in range(7)]
+    sources = [(kind, index, kind == "msb" and index in on_p or kind == "cal" and index == 6)
+               for kind, index, _, _ in model_row.CELLS]
     poles = {}
     for side, index in (("p", 0), ("n", 1)):
         conductance, capacitance = 0.0, values["c_core_off", index] + LOAD_FARADS

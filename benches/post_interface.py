@@ -76,8 +76,9 @@ def data_edges(record, vddd, klass):
     return fall - forth, back - rises[1], direction
 
 
-def cell_result(record, vddd, klass, cell):
-    """Gate crossings and glitch of one cell in one trial.
+def cell_result(record, vddd, cell, lag, direction):
+    """Gate crossings and glitch of one cell in one trial, whose class's data lags the second
+    rising edge by lag and moves first in direction (from data_edges).
 
     The data moves twice: ahead of the falling edge, which opens the latch on it, and back after
     the second rising edge, which closes the latch. P's gate follows the data and N's the
@@ -86,7 +87,6 @@ def cell_result(record, vddd, klass, cell):
     time = record["time"]
     half = vddd / 2
     rises, _ = clock_edges(record, vddd)
-    _, lag, direction = data_edges(record, vddd, klass)
     opposite = "fall" if direction == "rise" else "rise"
     gates = (
         first_crossing(time, record[f"gp_{cell}"], half, direction, rises[0], rises[1]),
@@ -108,7 +108,8 @@ def class_limits(records, vddd, klass):
     """
     _, cells = CLASSES[klass]
     edges = [data_edges(record, vddd, klass) for record in records]
-    results = [{cell: cell_result(record, vddd, klass, cell) for cell in cells} for record in records]
+    results = [{cell: cell_result(record, vddd, cell, lag, direction) for cell in cells}
+               for record, (_, lag, direction) in zip(records, edges)]
     early = results[max(range(len(records)), key=lambda trial: edges[trial][0])]
     shifts = [{cell: crossing_shift(early[cell]["gates"], result[cell]["gates"]) for cell in cells}
               for result in results]
