@@ -21,8 +21,11 @@ CELLS = ([("msb", u, f"CM{u}", f"MSB_D{u}") for u in range(1, UNITS + 1)]
 
 # Falling CLK edges at FIRST_EDGE + k PERIOD. The first settles the row, the next QUIET ones
 # move nothing and give the clock kick at the ports, which is taken off each cell's edge, and
-# then each cell moves from OUTN to OUTP at an edge of its own and stays there. The up step
-# alone is read, which halves the run; the model has one instant a cell for both directions.
+# then each cell moves from OUTN to OUTP at an edge of its own and back at the next. The up
+# step alone is read; the model has one instant a cell for both directions. Each cell returns
+# to OUTN before the next one moves, because the clock kick at OUTP grows with the switches
+# that are on there: with every moved cell left on OUTP the quiet edges' kick no longer
+# matched, and the smallest cells read instants up to 0.6 ns early.
 PERIOD = 4e-9
 FIRST_EDGE = 4.025e-9
 QUIET = 1
@@ -36,8 +39,8 @@ DATA_OHMS = 2e3
 
 
 def edge(cell):
-    """Falling-edge instant of a cell's step; cell counts from 0 in CELLS."""
-    return FIRST_EDGE + PERIOD * (1 + QUIET + cell)
+    """Falling-edge instant of a cell's up step; cell counts from 0 in CELLS."""
+    return FIRST_EDGE + PERIOD * (1 + QUIET + 2 * cell)
 
 
 def quiet_edges():
@@ -70,7 +73,9 @@ def row_deck(workdir, head, currents, data_delay):
     lines.append("* data, one cell a clock edge, one clock-to-output delay after the rising edge")
     for number, (_, _, _, data) in enumerate(CELLS):
         start = edge(number) - FIRST_EDGE + 2e-9 + data_delay
-        lines.append(f"VS_{data} S_{data} VSS PWL(0 0 {start:.4e} 0 {start + DATA_EDGE:.4e} {{vddd}})")
+        stop = start + PERIOD
+        lines.append(f"VS_{data} S_{data} VSS PWL(0 0 {start:.4e} 0 {start + DATA_EDGE:.4e} {{vddd}} "
+                     f"{stop:.4e} {{vddd}} {stop + DATA_EDGE:.4e} 0)")
         lines.append(f"RS_{data} S_{data} {data} {DATA_OHMS:g}")
     levels = {"OUTP": "{vdd - 0.1}", "OUTN": "{vdd - 0.1}", "TRIMP": "{vdd - 0.2}", "TRIMN": "{vdd - 0.2}",
               "VDDD": "{vddd}", "VSS": "0", "CLK": None, "STROBE": None}
@@ -79,7 +84,7 @@ def row_deck(workdir, head, currents, data_delay):
         level = levels.get(pin, "0")
         if level is not None:
             lines.append(f"VH_{pin} {pin} 0 {level}")
-    stop = edge(len(CELLS) - 1) + SPAN[1] + 0.2e-9
+    stop = edge(len(CELLS) - 1) + PERIOD + SPAN[1] + 0.2e-9
     body = "\n".join(lines)
     return head + f"""
 {body}
@@ -100,13 +105,9 @@ wrdata {workdir}/row.txt drawn_p drawn_n
 
 
 def kick_removed(time, drawn, instant, reference):
-    """The record around one edge on the 1 ps grid, less the quiet edges' mean record and
-    less its own level before the edge. The cells that moved earlier stay on OUTP, so the
-    level is many times a small cell's step."""
+    """The record around one edge on the 1 ps grid, less the quiet edges' mean record."""
     offsets = np.arange(BEFORE[0] - 0.1e-9, SPAN[1] + 0.1e-9, GRID)
-    local = np.interp(instant + offsets, time, drawn) - reference
-    level = local[(offsets >= BEFORE[0]) & (offsets <= BEFORE[1])].mean()
-    return instant + offsets, local - level
+    return instant + offsets, np.interp(instant + offsets, time, drawn) - reference
 
 
 def row_instants(path):

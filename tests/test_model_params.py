@@ -199,12 +199,12 @@ def test_capacitance_deck_without_an_operating_point_fails(monkeypatch, tmp_path
 
 
 def row_record(instant, currents, swap=False):
-    """Port currents of the row deck. Every cell sits on OUTN until its own edge, where it
-    moves to OUTP by a 40 ps ramp that passes half-way at its edge + instant(cell, side);
-    every falling and rising CLK edge adds the same 6 uA ring to both ports, more than the
-    smallest cell's step."""
+    """Port currents of the row deck. Every cell sits on OUTN but for its own two edges: at
+    the first it moves to OUTP by a 40 ps ramp that passes half-way at its edge +
+    instant(cell, side), at the next it moves back; every falling and rising CLK edge adds the
+    same 6 uA ring to both ports, more than the smallest cell's step."""
     from benches import model_row as r
-    stop = r.edge(len(r.CELLS) - 1) + 3.8e-9
+    stop = r.edge(len(r.CELLS) - 1) + r.PERIOD + 3.8e-9
     time = np.arange(0, stop, 1e-12)
     drawn = {"p": np.zeros(time.shape), "n": np.full(time.shape, sum(currents))}
     for edge in np.arange(r.FIRST_EDGE, stop, r.PERIOD / 2):
@@ -215,7 +215,8 @@ def row_record(instant, currents, swap=False):
     for number, current in enumerate(currents):
         for side, sign in (("p", 1), ("n", -1)):
             rise = np.clip((time - r.edge(number) - instant(number, side)) / 40e-12 + 0.5, 0, 1)
-            drawn[side] += sign * current * rise
+            fall = np.clip((time - r.edge(number) - r.PERIOD - instant(number, side)) / 40e-12 + 0.5, 0, 1)
+            drawn[side] += sign * current * (rise - fall)
     if swap:
         drawn = {"p": drawn["n"], "n": drawn["p"]}
     return time, drawn
@@ -346,7 +347,9 @@ def test_row_deck_sinks_every_source_and_moves_one_cell_an_edge():
     assert "ISINK_CB6 CB6 VSS 2.800000e-05" in text
     # MSB unit 1 rises 0.6 ns after the CLK edge that leads the falling edge of its step
     start = r.edge(0) - 2.025e-9 + 0.6e-9
-    assert f"VS_MSB_D1 S_MSB_D1 VSS PWL(0 0 {start:.4e} 0 {start + 80e-12:.4e} {{vddd}})" in text
+    assert f"VS_MSB_D1 S_MSB_D1 VSS PWL(0 0 {start:.4e} 0 {start + 80e-12:.4e} {{vddd}}" in text
+    # and back to OUTN at the next falling edge, before the next cell moves
+    assert f"{start + 4e-9:.4e} {{vddd}} {start + 4e-9 + 80e-12:.4e} 0)" in text
     assert "VH_CMP_EN CMP_EN 0 0" in text and "VH_OUTP OUTP 0 {vdd - 0.1}" in text
     row = next(line for line in text.splitlines() if line.startswith("XROW "))
     assert row.split() == r.row_call().split() and row.split()[-1] == "switch_row"
