@@ -119,7 +119,8 @@ The switch row is drawn by layout/switch_row.py: the 28 switch cells in the orde
 array's ports, the clock buffer with CKD and CKDB on two balanced trees, and the mirrored OUTP
 and OUTN buses, 215.6 x 32.65 um (7,040 um^2). signoff/switch_row.toml holds it to zero DRC
 errors, an LVS match and C(OUTP) with every P switch on within 8 fF of C(OUTN) with every N
-switch on (-0.23 fF drawn), and every bench simulates its extraction. The calibration DAC,
+switch on (-0.23 fF on the extracted row in the CI run above), and every bench simulates its
+extraction. The calibration DAC,
 the comparator and the bias are not drawn yet.
 
 ![Switch row layout](doc/switch_row_layout.png)

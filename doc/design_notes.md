@@ -131,7 +131,8 @@ cells; the routes to the array keep their estimated loads in nuncal_core until t
 assembled. The row is 215.6 x 32.65 um (7,040 um^2) and carries 1,245 fF of extracted
 wiring. `signoff run signoff/switch_row.toml` passes DRC in the kit's deck and LVS, and its row
 output_cap_mismatch, C(OUTP) with every P switch on less C(OUTN) with every N switch on, reads
--0.23 fF at all three corners against a bound of 8 fF (figure in doc/switch_row_layout.png).
+-0.23 fF at all three corners against a bound of 8 fF (extracted row, clean-clone CI run of
+commit 1b9a8ba; picture in doc/switch_row_layout.png).
 The trim switch's gate is fed from both sides of each cell: with it fed from the P side the
 first cut read +0.52 fF, which was two asymmetries of 4 to 5 fF that happened to cancel.
 
