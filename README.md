@@ -39,8 +39,8 @@ output in normal mode, which keeps the end-point INL within 1 LSB.
 | model_inl | at most 1.0 LSB | 0.4165 | fast sample 7 | 0.1718 to 0.4165 (21 runs) | model |
 | model_dnl | at most 0.75 LSB | 0.4295 | tt sample 4 | 0.1091 to 0.4295 (21 runs) | model |
 | model_inl_stretch (stretch) | at most 0.5 LSB | 0.4165 | fast sample 7 | 0.1718 to 0.4165 (21 runs) | model |
-| sfdr | at least 60 dBc | 63.77 | slow sample 7 | 63.77 to 68.97 (7 runs) | model |
-| sfdr_stretch (stretch) | at least 66 dBc | 63.77 | slow sample 7 | 63.77 to 68.97 (7 runs) | model |
+| sfdr | at least 60 dBc | 63.96 | slow sample 7 | 63.96 to 67.86 (7 runs) | model |
+| sfdr_stretch (stretch) | at least 66 dBc | 63.96 | slow sample 7 | 63.96 to 67.86 (7 runs) | model |
 | settling | at most 3.0 ns | 2.435 | slow |  | transistors, extracted array and switch row |
 | power | at most 8.0 mW | 3.429 | tt |  | transistors, extracted array and switch row |
 | logic_power | at most 8.0 mW | 1.853 | flow bench |  | routed logic |
@@ -63,23 +63,23 @@ output in normal mode, which keeps the end-point INL within 1 LSB.
 | replica_overshoot (ours) | at most 10 % | 3.517e-07 | slow | 0 to 3.517e-07 (3 runs) | transistors, extracted array and switch row |
 | tone_hd2 (ours) | at most -60 dBc | -81.86 | tt |  | transistors, extracted array and switch row |
 | tone_hd3 (ours) | at most -60 dBc | -70.63 | tt |  | transistors, extracted array and switch row |
-| model_tone_sfdr (ours) | at least 60 dBc | 70.58 | tt |  | model, nominal |
-| model_tone_hd2 (ours) | at most -60 dBc | -81.91 | tt |  | model, nominal |
-| model_tone_hd3 (ours) | at most -60 dBc | -70.58 | tt |  | model, nominal |
+| model_tone_sfdr (ours) | at least 60 dBc | 70.68 | tt |  | model, nominal |
+| model_tone_hd2 (ours) | at most -60 dBc | -81.99 | tt |  | model, nominal |
+| model_tone_hd3 (ours) | at most -60 dBc | -70.68 | tt |  | model, nominal |
 | interface_hold_fast (ours) | at most 0.15 ns | 0.07373 | fast |  | transistors, extracted switch row |
 | interface_hold (ours) | at most 0.25 ns | 0.1128 | slow | 0.07373 to 0.1128 (3 runs) | transistors, extracted switch row |
 | interface_setup_fast (ours) | at most -0.05 ns | -0.06748 | fast |  | transistors, extracted switch row |
 | interface_setup (ours) | at most -0.05 ns | -0.06748 | fast | -0.1535 to -0.06748 (3 runs) | transistors, extracted switch row |
 
-Every figure above comes from one clean-clone run of `bash .ci/run` on commit 1b9a8ba (an empty
+Every figure above comes from one clean-clone run of `bash .ci/run` on commit 6b20e67 (an empty
 HOME, CI=true, the distribution's python3, the shared documents beside the clone), which runs
 `make test` and so `signoff run` on every configuration (build/signoff/*/spec/values.csv).
-That run took 3129 s (52 min) and 309 CPU min on 8 cores and exited 0:
+That run took 3447 s (57 min) and 331 CPU min on 8 cores and exited 0:
 513 tests passed with 1 listed miss, the 13 logic tests passed, and the array, the switch row,
 the reload and the converter all ended SIGNOFF PASS with `signoff/pending` empty; the
 converter's four planted faults and each drawn block's layout fault were caught. The model's
-HD2 and HD3 on the tone record lie within 0.06 dB of the transistors' (goals within 3 dB). The
-stretch SFDR of 66 dBc is missed at two of seven seeds (worst 63.77 dBc); stretch rows are
+HD2 and HD3 on the tone record lie within 0.13 dB of the transistors' (goals within 3 dB). The
+stretch SFDR of 66 dBc is missed at four of seven seeds (worst 63.96 dBc); stretch rows are
 printed and do not gate. The design notes give each bench's CPU time (Run times). The logic
 meets its 4 ns clock at both Liberty corners and keeps 0.365 ns at the switch drivers' inputs
 against the interface bench's setup and hold. The power goal, analog and logic together, is

@@ -10,7 +10,7 @@ end-point INL stays within 1 LSB.
 
 Every figure below names the run that made it and says whether it comes from transistors or
 from the real-number model. The CI run is one clean-clone run of `bash .ci/run` on commit
-1b9a8ba, which runs the sign-off on every configuration in signoff/. Its transistor benches
+6b20e67, which runs the sign-off on every configuration in signoff/. Its transistor benches
 simulate the extracted unit array and switch row (capacitance only) with the calibration DAC,
 comparator and bias as schematics, and its model benches run the model with parameters read
 at ports from the same netlist at each corner and seed.
@@ -143,7 +143,7 @@ before the trim writes the table. The tone and the sine run without a trim.
 | Trim length | 160 cycles | 145 | | 3 corners, 2 seeds each | transistors, logic cosimulated |
 | Saturated words | 0 | 0 | | 3 corners, 2 seeds each | transistors, logic cosimulated |
 | Full-scale settling to 0.5 LSB | 3.0 ns | 2.44 | | slow | transistors |
-| SFDR, -1 dBFS at 24.6 MHz | at least 60 dBc | 63.8 (slow sample 7) | | slow, 7 seeds | model |
+| SFDR, -1 dBFS at 24.6 MHz | at least 60 dBc | 64.0 (slow sample 7) | | slow, 7 seeds | model |
 | SFDR, -1 dBFS at 24.4 MHz | at least 60 dBc | 70.6 | | tt, nominal | transistors, no trim |
 | Power, analog and drivers | 8 mW | 3.43 | | tt | transistors |
 | Power, logic | 8 mW | 1.85 | | typical Liberty | routed logic |
@@ -152,8 +152,8 @@ before the trim writes the table. The tone and the sine run without a trim.
 | LSB unit current, sigma over mean | 1.0% | 0.50% | | tt, 30 seeds | transistors |
 
 The stretch goals are INL within 0.5 LSB, met on transistors (0.45 LSB) and on the model
-(0.42 LSB), and SFDR of at least 66 dBc, missed at two of the seven seeds (worst 63.8 dBc,
-set by the second harmonic; at two other seeds the third harmonic sets 66.7 and 67.9 dBc).
+(0.42 LSB), and SFDR of at least 66 dBc, missed at four of the seven seeds (worst 64.0 dBc,
+set by the second harmonic).
 
 The transistor sweep holds codes 0 and 1023, both codes of each of the 15 carries and every
 code of the middle segment (448 to 511), 94 codes after trim. Before trim it holds the end codes

@@ -458,8 +458,8 @@ but the fitted charges moved by 11 to 37% (slow sample 1), so we kept 20 ps.
 converter bench simulates its extraction (608 devices and 2,500 wiring capacitors in place of
 the schematic cells and five wire estimates), and the model bench runs three more transistor
 decks wherever it fits the charges (seven slow runs and model_tone): the capacitance deck
-(about 1 CPU min), the row deck (about 1.5 CPU min, one cell stepped an edge, up only, which
-halved it) and the loaded toggle (about 1.5 CPU min). The model's runs took 52 CPU min in all
+(about 1 CPU min), the row deck (about 3 CPU min, one cell stepped up and back an edge at a
+time) and the loaded toggle (about 1.5 CPU min). The model's runs took 52 CPU min in all
 against 28. The transistor runs did not grow: a linearity run took 23 to 26 CPU min against 32
 to 34, and the tone 16.5 against 24.2. We did not find out how much of that comes from the
 extraction and how much from the machine, which ran the two CI runs on different days.
@@ -490,7 +490,10 @@ the project), and summed over each run folder's processes:
 
 The run took 3129 s (52 min) of wall time and 309 CPU min by `time` around `.ci/run`; the
 table's sum (299 CPU min) misses up to 5 s of each process and processes shorter than that.
-It meets the plan's 60 minutes and 350 CPU minutes. The wall time is set by the order of the
+It meets the plan's 60 minutes and 350 CPU minutes. The final run, of commit 6b20e67, with
+the row deck stepping each cell up and back (about 1.5 CPU min more in each of the eight runs
+that measure the charges), took 3447 s (57 min) and 331 CPU min by the same measure, with
+every configuration again SIGNOFF PASS; we did not make a table for it. The wall time is set by the order of the
 rows: the tone, which signoff starts after the six linearity runs and the 21 model runs, ran
 on an otherwise idle machine near the end, then the planted faults (6 min, most of it the
 model_tone rerun of bias_lsb_copy_width) and the switch row's configuration. The earlier CI run
@@ -596,13 +599,31 @@ each other. The single-source steps sum to 109 fF, but every source on OUTP at o
 CM2). The model keeps the single-source values, and each output's pole follows the state of
 the switches, with the output voltage kept where its capacitance steps. These capacitances
 move the model's spectrum by at most 0.02 dB. The row deck is the switch row alone with a
-bench sink at each source port, its outputs held, and one cell moved from OUTN to OUTP at
-each falling CLK edge; each cell's instant is the mean of its two ports' half-way crossings,
-with a quiet edge's clock kick taken off first. A cell's delay in the model is its class's
-delay from the step deck plus its offset from that class's reference in the row deck. On the
-drawn row at slow the MSB units lie within -2.6 and +3.8 ps of each other, but LSB bits 0 to
-3 and calibration bits 1 to 5 switch 40 to 80 ps after the LSB class's reference, which moves
-the model's HD3 at slow by about 4 dB (first cut of the row, before its coupling fix).
+bench sink at each source port, its outputs held, and one cell moved from OUTN to OUTP at a
+falling CLK edge of its own and back at the next; each cell's instant is the mean of its two
+ports' half-way crossings at the up step, with a quiet edge's clock kick taken off first. A
+cell's delay in the model is its class's delay from the step deck plus its offset from that
+class's reference in the row deck. In the clean-clone CI run of commit 6b20e67 at slow the
+MSB units spread over -22 to +27 ps across the seven seeds (within 2 ps of each other without
+mismatch, by hand), LSB bits 0 to 3 switch 24 to 81 ps and calibration bits 0 to 5 switch 37 to
+142 ps after the LSB class's reference, and bits 4 and 5 and calibration bit 6 up to 40 ps
+before it.
+
+**The row deck's smallest cells read early.** To halve the row deck we first left every moved
+cell on OUTP. The clock kick at OUTP grows with the switches that are on there, so the quiet
+edge's kick, taken with every cell on OUTN, no longer matched the later edges. A residue of
+about 1 uA stayed 0.2 to 0.8 ns after each edge, more than half the step of LSB bit 0 and the
+small calibration bits, so their half-way crossings fell on it. In the clean-clone CI run of
+commit 1b9a8ba LSB bit 0 read -130 to -325 ps and calibration bits 0 to 2 read -156 to -600 ps
+against their class's reference at slow (-204 to -392 ps at tt), where the larger bits read
++30 to +110 ps; the MSB units spread over -10 to +27 ps. Every cell now returns to OUTN
+before the next one moves, as the row deck was first written, at about 1.5 CPU min more a
+spectrum run. By hand on the same layout (`signoff sim signoff/nuncal.toml model --corner slow`
+and model_tone at tt, nominal) the fixed deck reads LSB bit 0 +65 ps and calibration bits 0
+to 2 +63 to +112 ps at slow, the MSB units within 2 ps, and it moves model_tone's HD2 from
+-81.91 to -81.99 dBc and the nominal slow SFDR from 70.80 to 70.54 dBc. In the CI run of
+commit 6b20e67 model_tone reads HD2 -81.99 dBc and HD3 -70.68 dBc, and the seven slow seeds
+SFDR 63.96 to 67.86 dBc (63.77 to 68.97 with the early instants).
 
 The comparator offset of the model bench is the preamplifier's DC balance on the same netlist.
 The StrongARM's own offset, referred to the input through the preamplifier's gain of about 4.4,
@@ -712,12 +733,13 @@ samples. INL 0.22 to 0.53 LSB and DNL 0.15 to 0.36 LSB stay within their rows, a
 fault bias_lsb_copy_width still takes model_tone_sfdr to 51.3 dBc (`signoff sim` on a patched
 copy).
 
-On the drawn switch row in the clean-clone CI run of commit 1b9a8ba the seven slow seeds give
-SFDR 63.77 to 68.97 dBc. Two seeds miss the 66 dBc stretch: sample 7 at 63.77 and sample 5 at
-64.80 dBc, both set by the second harmonic. At samples 2 and 3 the third harmonic sets 67.90
-and 66.73 dBc; on the first cut of the row the per-cell instants of the LSB and calibration
-bits alone moved HD3 at slow by about 4 dB (RB-8 above). INL 0.17 to 0.42 LSB and DNL 0.11 to
-0.43 LSB over the 21 model runs stay within their rows.
+On the drawn switch row in the clean-clone CI run of commit 6b20e67 the seven slow seeds give
+SFDR 63.96 to 67.86 dBc. Four seeds miss the 66 dBc stretch: samples 7 and 5 at 63.96 and 65.08
+dBc, set by the second harmonic, sample 4 at 65.47 dBc, set by the third, and sample 2 at
+65.43 dBc, set by a higher spur (HD2 -74.57 and HD3 -67.74 dBc there).
+The per-cell instants move HD3 at slow: the LSB and calibration bits that switch 40 to 140 ps
+after the class's reference are what the centroid matching of the next part is for. INL 0.17
+to 0.42 LSB and DNL 0.11 to 0.43 LSB over the 21 model runs stay within their rows.
 
 ## Logic flow
 
