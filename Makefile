@@ -83,6 +83,14 @@ iref: all
 	python3 benches/make_decks.py --iref build/iref
 	$(SIGNOFF) sim $(CROSSED) function_iref_low function_iref_high --corner tt,slow,fast,vdda_low --samples 0 -j 4 --out build/signoff/iref
 
+# The slow-corner tone on transistors beside the model on the same 128-sample record, without
+# mismatch and at the sign-off's first two seeds; outside CI, its results are recorded in the
+# design notes (Slow-corner tone). Three transistor runs of about 22 CPU minutes each.
+TONE_SLOW := benches/tone_slow/tone_slow.toml
+.PHONY: tone-slow
+tone-slow: all
+	$(SIGNOFF) run $(TONE_SLOW) -j 6
+
 # one bench at one corner while designing
 sim: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -29,6 +29,15 @@ TONE_CODES = stimulus.sine_codes(TONE_COUNT, TONE_CYCLES, TONE_DBFS)
 TONE_WARMUP = 8
 TONE_START = RESET_END + PERIOD
 
+# The slow-corner tone is the same tone on a 128-sample record near 25.4 MHz, with the step held
+# to 19 ps: at the slow corner the 1 ns step misses the transitions that set its second harmonic.
+# With exactly 20 ps every run stopped at 134 ns (timestep too small at VDDD's source); at 14,
+# 19 and 40 ps the same deck ran to its end.
+SLOW_TONE_COUNT = 128
+SLOW_TONE_CYCLES = 13
+SLOW_TONE_CODES = stimulus.sine_codes(SLOW_TONE_COUNT, SLOW_TONE_CYCLES, TONE_DBFS)
+SLOW_TONE_MAX_STEP = 19e-12
+
 # settling
 SETTLING_START = RESET_END + 2 * PERIOD
 SETTLING_HOLD = 3
@@ -81,9 +90,9 @@ def settling_edges():
     return steps, steps[-1] + SETTLING_HOLD * PERIOD
 
 
-def tone_schedule():
-    codes = TONE_CODES[-TONE_WARMUP:] + TONE_CODES
-    return [(TONE_START + n * PERIOD, code) for n, code in enumerate(codes)]
+def tone_schedule(codes=TONE_CODES):
+    played = codes[-TONE_WARMUP:] + codes
+    return [(TONE_START + n * PERIOD, code) for n, code in enumerate(played)]
 
 
 def tone_record_start():
@@ -128,15 +137,24 @@ def function_deck():
     ])
 
 
-def tone_deck():
-    schedule = tone_schedule()
+def record_deck(title, codes, name, max_step=None):
+    schedule = tone_schedule(codes)
     stop = hold_end(TONE_START, len(schedule) - 1) + TAIL
     return "\n".join([
-        header("Nuncal tone: 256 samples of a -1 dBFS tone, 25 cycles, at 250 MS/s"),
+        header(title),
         stimulus.fixture(),
         pins(schedule),
-        control("v(outp) v(outn) i(va) i(vd)", stop, "tone.txt v(outn)-v(outp) i(va) i(vd)"),
+        control("v(outp) v(outn) i(va) i(vd)", stop, f"{name}.txt v(outn)-v(outp) i(va) i(vd)", max_step),
     ])
+
+
+def tone_deck():
+    return record_deck("Nuncal tone: 256 samples of a -1 dBFS tone, 25 cycles, at 250 MS/s", TONE_CODES, "tone")
+
+
+def tone_slow_deck():
+    return record_deck("Nuncal slow-corner tone: 128 samples of a -1 dBFS tone, 13 cycles, at 250 MS/s, 19 ps step",
+                       SLOW_TONE_CODES, "tone_slow", SLOW_TONE_MAX_STEP)
 
 
 def settling_deck():
@@ -191,6 +209,7 @@ def startup_deck():
 DECKS = {
     "function": function_deck,
     "tone": tone_deck,
+    "tone_slow": tone_slow_deck,
     "settling": settling_deck,
     "startup": startup_deck,
 }

@@ -16,6 +16,12 @@ from measure.spectrum import harmonic_dbc, ideal_through_output, period_average,
 
 PERIOD = make_decks.PERIOD
 
+# each tone deck's record: its codes and the cycles they hold
+RECORDS = {
+    "tone": (make_decks.TONE_CODES, make_decks.TONE_CYCLES),
+    "tone_slow": (make_decks.SLOW_TONE_CODES, make_decks.SLOW_TONE_CYCLES),
+}
+
 
 def tone_samples(time, out, start, count):
     """Average of each sample over its whole hold, falling edge to falling edge."""
@@ -36,20 +42,22 @@ def supply_power_mw(time, current_a, current_d, vdd, vddd, start, length):
 
 
 
-def main():
+def main(name="tone"):
+    if name not in RECORDS:
+        raise SystemExit(f"no tone record {name!r}; the records are {', '.join(RECORDS)}")
+    codes, cycles = RECORDS[name]
     folder = Path(stimulus.setting("SIGNOFF_DIR"))
     vdd = float(stimulus.setting("SIGNOFF_VDD"))
     vddd = float(stimulus.setting("SIGNOFF_VDDD"))
-    record = read_wrdata(folder / "tone.txt", ["out", "current_a", "current_d"])
+    record = read_wrdata(folder / f"{name}.txt", ["out", "current_a", "current_d"])
 
     start = make_decks.tone_record_start()
-    count = make_decks.TONE_COUNT
+    count = len(codes)
     samples = tone_samples(record["time"], record["out"], start, count)
     idle = np.zeros_like(record["current_a"])
     power_vdda = supply_power_mw(record["time"], record["current_a"], idle, vdd, vddd, start, count * PERIOD)
     power_vddd = supply_power_mw(record["time"], idle, record["current_d"], vdd, vddd, start, count * PERIOD)
 
-    cycles = make_decks.TONE_CYCLES
     print_figure("sfdr_dbc", sfdr_dbc(samples, cycles))
     print_figure("hd2_dbc", harmonic_dbc(samples, cycles, 2))
     print_figure("hd3_dbc", harmonic_dbc(samples, cycles, 3))
@@ -57,12 +65,12 @@ def main():
     print_figure("power_vdda_mw", power_vdda)
     print_figure("power_vddd_mw", power_vddd)
 
-    # The 256 codes quantise to a spur of their own, so the circuit cannot read better than
+    # The codes quantise to a spur of their own, so the circuit cannot read better than
     # the ideal record; this is that limit, taken through the record's own switching delay and
     # output pole and printed beside the circuit's figure.
-    ideal = ideal_through_output(samples, make_decks.TONE_CODES)
+    ideal = ideal_through_output(samples, codes)
     print_figure("sfdr_ideal_dbc", sfdr_dbc(ideal, cycles))
 
 
 if __name__ == "__main__":
-    main()
+    main(*sys.argv[1:2])

@@ -345,3 +345,9 @@ as schematics, those above them on the schematic.
        switch row and moves every cell of a class at once, so each search closes on the
        class's worst cell, which it names.
      - interface rows; flow rows
+   * - RB-12
+     - high
+     - At slow, X (fed by the kit buffer, more wire) and Y (fed by a small inverter) stepped
+       apart: HD2 -69.5 dBc.
+     - Equal in-cell inverters feed X and Y, drawn mirrored.
+     - ``make tone-slow`` rows; ``clock_kick``

@@ -142,13 +142,24 @@ NOR_VSS = 16.3
 NOR_LOW_ROW, NOR_NMOS, NOR_XY_ROW, NOR_T_ROW = 16.85, 17.1, 18.05, 18.55
 NOR_PMOS_TOP, NOR_HIGH_ROW = 22.9, 23.3
 VDDD_Y = 23.85
-LATCH_X_LOW, LATCH_BRIDGE_LOW = 24.35, 25.35
 LATCH_PMOS = 25.7
-CKD_ROW, LATCH_GATE_ROW, CKDB_ROW = 26.65, 27.4, 28.15
+CKD_ROW, CKDB_ROW = 26.65, 28.15
 LATCH_NMOS_TOP = 29.05
-LATCH_BRIDGE_HIGH, LATCH_X_HIGH = 29.35, 30.35
 LATCH_VSS = 30.85
 NWELL_BAND = (18.59, 26.61)
+
+# Both keeper gates are contacted below the PMOS row, KY's for X's cross line and KX's under it
+# for Y's, so that the two cross lines run alike, below the latch and away from the clock drops.
+X_CROSS_ROW = LATCH_PMOS - 0.6
+Y_CROSS_ROW = LATCH_PMOS - 1.1
+
+# Input inverters above the latch: NMOS over the latch's VSS rail, PMOS under a VDDD rail of
+# their own, and two gate rows between them, D's and DN's
+INPUT_NMOS = 31.65
+INPUT_D_ROW, INPUT_DN_ROW = 32.55, 33.0
+INPUT_PMOS = 33.45
+INPUT_VDDD = 35.0
+INPUT_NWELL = (32.9, 35.6)
 
 # Clock trees on Metal5, CKD below the middle and CKDB above it, each with its level 5 next to the
 # middle and its feed one track beyond its level 1. Every track runs over a VSS line on Metal4.
@@ -157,10 +168,15 @@ CLOCK_SHIELD_Y = 27.95
 CKD_TRACKS = {level: CLOCK_SHIELD_Y - TRACK_PITCH * (6 - level) for level in range(0, 6)}
 CKDB_TRACKS = {level: CLOCK_SHIELD_Y + TRACK_PITCH * (6 - level) for level in range(0, 6)}
 
-# Metal3 lines of each cell, as offsets from its centre
-GP_X, GN_X, T_X, X_X = -2.61, 2.61, -0.51, 1.5
-X_LINK_X, Y_X, SHIELD_X, DB_X, CLOCK_X, D_X = -2.36, -0.02, 0.585, 1.19, 1.79, 2.40
-LATCH_P_CONTACT, LATCH_N_CONTACT = LATCH_PMOS + 0.3, LATCH_NMOS_TOP - 0.15
+# Metal3 lines of each cell, as offsets from its centre. X and Y mirror each other about the
+# centre, and so do XS and YS, the inverter outputs that feed the transmission gates, and the
+# VSS lines between the two pairs.
+GP_X, GN_X, T_X, X_X, Y_X = -2.61, 2.61, -0.51, 1.5, -1.5
+CLOCK_X, XS_X, YS_X, D_X, SHIELD_X = 0.0, 2.965, -2.965, -1.7, 1.98
+
+# Device columns of the latch and the input inverters
+TG_X, KEEPER_X = 2.45, 0.85
+INPUT_X, INPUT_DN_X = 2.655, -0.95
 
 
 def switches(xc, wsw, cs, trim):
@@ -265,23 +281,20 @@ strip_trims, contact_trims = [], []
 
 
 def latch(xc):
-    """Keepers, the Y transmission gate, the data inverter and the X transmission gate, left to right.
-
-    D and DB stay right of the cell's VSS line, X and Y left of it, except inside the two gates.
-    """
-    # name, centre, PMOS and NMOS width, length, strip nets
-    specs = [("KX", -2.83, 0.15, 0.15, 0.5, ("rail", "X")),
-             ("KY", -1.19, 0.15, 0.15, 0.5, ("rail", "Y")),
-             ("TGY", 0.235, 0.6, 0.3, 0.13, ("Y", "DB")),
-             ("INV", 1.445, 0.6, 0.3, 0.13, ("DB", "rail")),
-             ("TGX", 2.655, 0.6, 0.3, 0.13, ("D", "X"))]
+    """The transmission gates and the keeper pair, mirrored about the cell's centre: TGY and KY
+    (output Y, gate X) on the left, KX (output X, gate Y) and TGX on the right."""
+    # name, centre, PMOS and NMOS width, length, strip nets left to right
+    specs = [("TGY", -TG_X, 0.6, 0.3, 0.13, ("YS", "Y")),
+             ("KY", -KEEPER_X, 0.15, 0.15, 0.5, ("Y", "rail")),
+             ("KX", KEEPER_X, 0.15, 0.15, 0.5, ("rail", "X")),
+             ("TGX", TG_X, 0.6, 0.3, 0.13, ("X", "XS"))]
     column = {name: xc + centre for name, centre, *_ in specs}
     p = {name: mos("pmos", xc + centre, LATCH_PMOS, wp, l) for name, centre, wp, wn, l, _ in specs}
     n = {name: mos("nmos", xc + centre, LATCH_NMOS_TOP, wn, l, align="top") for name, centre, wp, wn, l, _ in specs}
 
-    # The transmission gates are contacted at the far ends of diffusions drawn out to the spacing
-    # of their neighbours, which puts the Metal1 of the data side 0.7 um from that of the latch
-    # side instead of the PCell's 0.35 um. The PCell's own strips and contacts are removed.
+    # The transmission gates are contacted at the far ends of diffusions drawn out to 0.665 um
+    # from the gate's centre, which puts the Metal1 of the source side 0.82 um from that of the latch side
+    # instead of the PCell's 0.35 um. The PCell's own strips and contacts are removed.
     gate_nets = dict((name, nets) for name, *_, nets in specs)
     contacts = {}
     for devices in (p, n):
@@ -289,130 +302,161 @@ def latch(xc):
         for name in ("TGY", "TGX"):
             device, centre = devices[name], column[name]
             for side, strip, net in zip((-1, 1), device.strips, gate_nets[name]):
-                box(ACTIV, centre + side * 0.405, device.bottom, centre + side * 0.595, device.top)
-                contacts[devices is p, net] = x = centre + side * 0.445
+                box(ACTIV, centre + side * 0.3, device.bottom, centre + side * 0.665, device.top)
+                contacts[devices is p, net] = x = centre + side * 0.515
                 box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
                 for trims in (strip_trims, contact_trims):
                     trims.append(db.DBox(strip - 0.08, device.bottom, strip + 0.08, device.top))
 
-    # Rails and the keepers' X and Y leave their strips on Metal1, X to rows along the rails and
-    # Y to a bridge beside the devices, and the gates' X and Y contacts join them on Metal1. D's
-    # contact and the inverter's DB strip take a Via1 onto narrow Metal2 pads that reach away
-    # from the clock rows.
-    for devices, edge, rail, rail_y, bridge_y, x_row in ((p, LATCH_PMOS, "VDDD", VDDD_Y, LATCH_BRIDGE_LOW, LATCH_X_LOW),
-                                                         (n, LATCH_NMOS_TOP, "VSS", LATCH_VSS, LATCH_BRIDGE_HIGH, LATCH_X_HIGH)):
+    for devices, edge, rail, rail_y in ((p, LATCH_PMOS, "VDDD", VDDD_Y), (n, LATCH_NMOS_TOP, "VSS", LATCH_VSS)):
         inward = 0.1 if rail_y < edge else -0.1
         outward = -1 if devices is p else 1
         y = (devices["TGY"].bottom + devices["TGY"].top) / 2
-        for name in ("KX", "KY", "INV"):
+
+        # keeper sources to the rail
+        for name in ("KY", "KX"):
             for x, net in zip(devices[name].strips, gate_nets[name]):
                 if net == "rail":
                     wire(rail, 1, x - 0.08, min(rail_y, edge + inward), x + 0.08, max(rail_y, edge + inward))
-                elif net == "X":
-                    strip_to("X", x, edge, x_row)
-                elif net == "Y":
-                    wire("Y", 1, x - 0.105, min(edge + inward, bridge_y - 0.145), x + 0.105, max(edge + inward, bridge_y + 0.145))
-                    y_keeper = x
-                else:
-                    db_strip = x
 
-        # X from the gate's contact to the bridge height, then along the strip's line to the row
-        x_gate, x_line = contacts[devices is p, "X"], devices["TGX"].strips[1]
-        wire("X", 1, x_gate - 0.105, min(y, bridge_y) - 0.145, x_gate + 0.105, max(y, bridge_y) + 0.145)
-        wire("X", 1, x_line - 0.105, bridge_y - 0.145, x_gate + 0.105, bridge_y + 0.145)
-        strip_to("X", x_line, bridge_y, x_row)
-        hline("X", 2, xc + X_LINK_X, x_line, x_row)
-        via(2, xc + X_LINK_X, x_row)
+        # each latch node joins its gate's contact to its keeper's drain on Metal1, and rises to
+        # its Metal3 line through a via pair between the two
+        for node, keeper, line_x in (("Y", "KY", Y_X), ("X", "KX", X_X)):
+            gate_x = contacts[devices is p, node]
+            drain_x = devices[keeper].strips[0 if node == "Y" else 1]
+            wire(node, 1, min(gate_x, drain_x) - 0.105, y - 0.145, max(gate_x, drain_x) + 0.105, y + 0.145)
+            via(1, xc + line_x, y)
+            box(METAL[2], xc + line_x - 0.28, y - 0.13, xc + line_x + 0.28, y + 0.13)
+            via(2, xc + line_x, y)
 
-        y_gate = contacts[devices is p, "Y"]
-        wire("Y", 1, y_gate - 0.105, min(y, bridge_y) - 0.145, y_gate + 0.105, max(y, bridge_y) + 0.145)
-        wire("Y", 1, y_keeper - 0.105, bridge_y - 0.145, xc + Y_X + 0.105, bridge_y + 0.145)
-        via(1, xc + Y_X, bridge_y)
-        box(METAL[2], xc + Y_X - 0.28, bridge_y - 0.13, xc + Y_X + 0.28, bridge_y + 0.13)
-        via(2, xc + Y_X, bridge_y)
-
-        # Supply line on Metal2 between the X row and everything nearer the devices: VSS joined to
-        # the straps on the cell boundaries on the NMOS side, VDDD on the PMOS side, where it is
-        # open round KY's gate feed and takes a Via1 on the rail strips of KY and the inverter
-        shield_y = (x_row + bridge_y) / 2
-        if devices is p:
-            for left, right in ((xc - 3.105, column["KY"] - 0.34), (column["KY"] + 0.34, xc + 3.105)):
-                wire("VDDD", 2, left, shield_y - 0.15, right, shield_y + 0.15)
-            for name, strip in (("KY", 0), ("INV", 1)):
-                x = devices[name].strips[strip]
-                box(METAL[1], x - 0.105, shield_y - 0.145, x + 0.105, shield_y + 0.145)
-                via(1, x, shield_y)
-        else:
-            wire("VSS", 2, xc - PITCH / 2, shield_y - 0.1, xc + PITCH / 2, shield_y + 0.1)
-
-        wire("DB", 1, contacts[devices is p, "DB"] - 0.08, y - 0.145, db_strip + 0.105, y + 0.145)
-        d = contacts[devices is p, "D"]
-        box(METAL[1], d - 0.25, y - 0.145, d + 0.105, y + 0.145)
-        for x, line in ((db_strip, xc + DB_X), (d, xc + D_X)):
+        # the source contacts take a Via1 onto Metal2 pads that reach away from the clock rows
+        for node, line_x in (("YS", YS_X), ("XS", XS_X)):
+            x = contacts[devices is p, node]
+            outer = 1 if node == "XS" else -1
+            box(METAL[1], min(x - 0.105 * outer, x + 0.25 * outer), y - 0.145,
+                max(x - 0.105 * outer, x + 0.25 * outer), y + 0.145)
             via(1, x, y)
+            line = xc + line_x
             box(METAL[2], min(x, line) - 0.14, y - 0.145 * outward, max(x, line) + 0.14, y + 0.41 * outward)
             via(2, line, y)
-    via(2, xc + X_X, LATCH_X_LOW)
 
-    # shared poly for the inverter and keepers, split poly for the transmission gates
-    for name in ("KX", "KY", "INV"):
+    # shared poly for the keepers, each gate contacted below the PMOS row at its cross line
+    for name, row in (("KY", X_CROSS_ROW), ("KX", Y_CROSS_ROW)):
         left, right = p[name].fingers[0][0], p[name].fingers[-1][1]
         box(POLY, left, p[name].top, right, n[name].bottom)
-    gate_contact(column["KX"], LATCH_GATE_ROW)
+        box(POLY, left, row, right, p[name].bottom)
+        gate_contact(column[name], row)
 
-    # The inverter's gate runs on poly to a contact under the D line, so that no Metal2 of D lies
-    # between the two clock rows
-    box(POLY, column["INV"] - 0.065, LATCH_GATE_ROW - 0.15, xc + D_X, LATCH_GATE_ROW + 0.15)
-    gate_contact(xc + D_X, LATCH_GATE_ROW)
+    # cross lines on Metal2: X to KY's gate and Y to KX's
+    hline("X", 2, column["KY"], xc + X_X, X_CROSS_ROW)
+    via(2, xc + X_X, X_CROSS_ROW)
+    hline("Y", 2, xc + Y_X, column["KX"], Y_CROSS_ROW)
+    via(2, xc + Y_X, Y_CROSS_ROW)
 
-    # KY's gate is contacted just above the X row, below Y's bridge, so that no X row crosses
-    # the middle beside the Y row
-    contact_y = LATCH_X_LOW + 0.4
-    left, right = p["KY"].fingers[0][0], p["KY"].fingers[-1][1]
-    box(POLY, left, contact_y, right, p["KY"].bottom)
-    gate_contact(column["KY"], contact_y)
-    box(METAL[2], column["KY"] - 0.13, LATCH_X_LOW - 0.1, column["KY"] + 0.13, contact_y + 0.145)
+    # Each transmission gate's poly is contacted under its own clock drops, so no clock line
+    # runs across the cell beside X, Y and the keepers' gates
     for name in ("TGY", "TGX"):
         box(POLY, column[name] - 0.065, p[name].top, column[name] + 0.065, CKD_ROW)
-        gate_contact(column[name], CKD_ROW)
         box(POLY, column[name] - 0.065, CKDB_ROW, column[name] + 0.065, n[name].bottom)
-        gate_contact(column[name], CKDB_ROW)
+        for row in (CKD_ROW, CKDB_ROW):
+            gate_contact(column[name], row)
+            box(METAL[2], column[name] - 0.2, row - 0.2, column[name] + 0.2, row + 0.2)
 
-    # gate rows: the clocks on the right, Y to KX's gate on the left
-    hline("CKD", 2, column["TGY"], column["TGX"], CKD_ROW)
-    hline("CKDB", 2, column["TGY"], column["TGX"], CKDB_ROW)
-    box(METAL[2], xc + D_X - 0.19, LATCH_GATE_ROW - 0.19, xc + D_X + 0.19, LATCH_GATE_ROW + 0.19)
-    via(2, xc + D_X, LATCH_GATE_ROW)
-    hline("Y", 2, column["KX"], xc + Y_X, LATCH_GATE_ROW)
-    via(2, xc + Y_X, LATCH_GATE_ROW)
+        # Metal1 over each gate from its device to the rail beyond, between the latch side's
+        # Metal1 and the source side's: it halves the extracted coupling of XS to X and of YS
+        # to Y, which kicked the low latch node as data changed with the gates off
+        wire("VDDD", 1, column[name] - 0.1, VDDD_Y, column[name] + 0.1, p[name].top)
+        wire("VSS", 1, column[name] - 0.1, n[name].bottom, column[name] + 0.1, LATCH_VSS)
+
+
+def inputs(xc):
+    """The data inverters over the latch: INV_Y (D to YS) and INV_X (DN to XS) mirrored at the
+    cell's ends, and INV_D (D to DN) left of the centre.
+
+    YS and XS come from equal inverters into equal loads, so the two latch nodes are driven
+    alike in both directions. With X fed from the kit buffer on D and Y from a small inverter,
+    the P switch's gate rose 90 ps after the N switch's did at the slow corner, and the output
+    took a second harmonic at -69 dBc.
+    """
+    # name, centre, NMOS and PMOS width, strip nets left to right, gate row
+    specs = [("INV_Y", -INPUT_X, 0.5, 1.0, ("YS", "rail"), INPUT_D_ROW),
+             ("INV_D", INPUT_DN_X, 0.3, 0.6, ("rail", "DN"), INPUT_D_ROW),
+             ("INV_X", INPUT_X, 0.5, 1.0, ("rail", "XS"), INPUT_DN_ROW)]
+    for name, centre, wn, wp, nets, row in specs:
+        column = xc + centre
+        nmos = mos("nmos", column, INPUT_NMOS, wn)
+        pmos = mos("pmos", column, INPUT_PMOS, wp)
+        box(POLY, column - 0.065, nmos.top, column + 0.065, pmos.bottom)
+
+        # gate contact beside the column on the side away from the output strip
+        away = -1 if nets[1] != "rail" else 1
+        contact_x = column + 0.2 * away
+        box(POLY, min(column, contact_x) - 0.065, row - 0.15, max(column, contact_x) + 0.065, row + 0.15)
+        gate_contact(contact_x, row)
+
+        for x, net in zip(nmos.strips, nets):
+            if net == "rail":
+                wire("VSS", 1, x - 0.08, LATCH_VSS, x + 0.08, nmos.bottom + 0.1)
+            else:
+                wire(net, 1, x - 0.08, nmos.top - 0.1, x + 0.08, pmos.bottom + 0.1)
+        for x, net in zip(pmos.strips, nets):
+            if net == "rail":
+                wire("VDDD", 1, x - 0.08, pmos.top - 0.1, x + 0.08, INPUT_VDDD)
+        if name == "INV_D":
+            d_contact = contact_x
+            dn_x = nmos.strips[1]
+        elif name == "INV_Y":
+            y_contact = contact_x
+        else:
+            x_contact = contact_x
+
+    # YS and XS rise from their NMOS drains to the Metal3 lines down to the transmission gates
+    y = INPUT_NMOS + 0.25
+    for line_x in (YS_X, XS_X):
+        x = xc + line_x
+        box(METAL[1], x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        via(1, x, y)
+        box(METAL[2], x - 0.28, y - 0.13, x + 0.28, y + 0.13)
+        via(2, x, y)
+
+    # D along its gate row to both inverters, DN along its own to INV_X
+    hline("D", 2, y_contact, d_contact, INPUT_D_ROW)
+    via(2, xc + D_X, INPUT_D_ROW)
+    box(METAL[1], dn_x - 0.105, INPUT_DN_ROW - 0.145, dn_x + 0.105, INPUT_DN_ROW + 0.145)
+    via(1, dn_x, INPUT_DN_ROW)
+    hline("DN", 2, dn_x, x_contact, INPUT_DN_ROW)
 
 
 # one switch cell per port, Metal3 lines between its tiers
-pins_top = 31.4
+pins_top = INPUT_NWELL[1] + 0.4
 for index, (name, cs, d, t, trim, wsw, drv) in enumerate(cells):
     xc = PITCH * (index + 0.5)
     gate_y = switches(xc, wsw, cs, trim)
     nor_stages(xc, drv)
     latch(xc)
+    inputs(xc)
     vline("GP", 3, xc + GP_X, gate_y, NOR_HIGH_ROW)
     vline("GN", 3, xc + GN_X, gate_y, NOR_HIGH_ROW)
     vline(t, 3, xc + T_X, gate_y, pins_top)
     vline(t, 3, xc - T_X, gate_y, NOR_T_ROW)
-    vline(d, 3, xc + D_X, LATCH_P_CONTACT, pins_top)
-    vline("DB", 3, xc + DB_X, LATCH_P_CONTACT, LATCH_N_CONTACT)
-    vline("X", 3, xc + X_X, NOR_XY_ROW, LATCH_X_LOW)
+    vline(d, 3, xc + D_X, INPUT_D_ROW, pins_top)
+    vline("X", 3, xc + X_X, NOR_XY_ROW, LATCH_NMOS_TOP - 0.15)
+    vline("Y", 3, xc + Y_X, NOR_XY_ROW, LATCH_NMOS_TOP - 0.15)
+    vline("XS", 3, xc + XS_X, LATCH_PMOS + 0.3, INPUT_NMOS + 0.25)
 
-    # VDDD line between the X and Y lines over the NOR stages, above the trim line's end
-    vline("VDDD", 3, xc - T_X, NOR_T_ROW + 0.5, VDDD_Y)
-    via(1, xc - T_X, VDDD_Y)
-    box(METAL[2], xc - T_X - 0.28, VDDD_Y - 0.13, xc - T_X + 0.28, VDDD_Y + 0.13)
-    via(2, xc - T_X, VDDD_Y)
-    vline("X", 3, xc + X_LINK_X, LATCH_X_LOW, LATCH_X_HIGH)
-    vline("Y", 3, xc + Y_X, NOR_XY_ROW, LATCH_BRIDGE_HIGH)
+    # VSS lines between each latch node's line and its source's, and down the NOR stages between
+    # it and the switch gate line, tied to the VSS line between the clock trees
+    for side in (-1, 1):
+        vline("VSS", 3, xc + side * SHIELD_X, NOR_XY_ROW - 0.3, LATCH_NMOS_TOP + 0.35)
+        via(3, xc + side * SHIELD_X, CLOCK_SHIELD_Y)
+    vline("YS", 3, xc + YS_X, LATCH_PMOS + 0.3, INPUT_NMOS + 0.25)
 
-    # VSS line between the data and latch lines, tied to the VSS line between the clock trees
-    vline("VSS", 3, xc + SHIELD_X, LATCH_BRIDGE_LOW, LATCH_BRIDGE_HIGH)
-    via(3, xc + SHIELD_X, CLOCK_SHIELD_Y)
+    # VDDD line opposite the trim line from the NOR stages to the inputs' rail, which it feeds
+    vline("VDDD", 3, xc - T_X, NOR_T_ROW + 0.5, INPUT_VDDD)
+    for rail_y in (VDDD_Y, INPUT_VDDD):
+        via(1, xc - T_X, rail_y)
+        box(METAL[2], xc - T_X - 0.28, rail_y - 0.13, xc - T_X + 0.28, rail_y + 0.13)
+        via(2, xc - T_X, rail_y)
 
     label(d, 3, xc + D_X, pins_top)
     label(t, 3, xc + T_X, pins_top)
@@ -426,11 +470,14 @@ tap_rail("VSS", 0.3, 0.0, WIDTH)
 tap_rail("VSS", NOR_VSS, 0.0, WIDTH)
 tap_rail("VSS", LATCH_VSS, 0.0, WIDTH)
 tap_rail("VDDD", VDDD_Y, 0.0, WIDTH, well=True)
+tap_rail("VDDD", INPUT_VDDD, 0.0, WIDTH, well=True)
 box(NWELL, -0.2, NWELL_BAND[0], WIDTH + 0.2, NWELL_BAND[1])
+box(NWELL, -0.2, INPUT_NWELL[0], WIDTH + 0.2, INPUT_NWELL[1])
 
 # one pSD over each PMOS row, so the PCells' own pSD of different heights leaves no notches
 box(PSD, 0.0, NOR_PMOS_TOP - 4.3, WIDTH, NOR_PMOS_TOP + 0.3)
 box(PSD, 0.0, LATCH_PMOS - 0.3, WIDTH, LATCH_PMOS + 0.9)
+box(PSD, 0.0, INPUT_PMOS - 0.3, WIDTH, INPUT_PMOS + 1.3)
 
 # Metal2 straps on the cell boundaries join the three VSS rails
 for boundary in range(1, CELLS):
@@ -466,13 +513,16 @@ def tree(track, row):
                 box(METAL[5], x - 0.15, min(y, following) - 0.15, x + 0.15, max(y, following) + 0.15)
                 segments.append((level + 1, end, half / 2, path + half + abs(y - following)))
             else:
-                # down to the gate row through a gap in the VSS line under the track
-                via(4, x, y)
-                box(METAL[4], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-                via(3, x, y)
-                box(METAL[3], x - 0.1, min(y, row) - 0.145, x + 0.1, max(y, row) + 0.145)
-                via(2, x, row)
-                paths.append(path + half + abs(y - row))
+                # a bar along the track to the two transmission gates, and down to each gate's
+                # contact through a gap in the VSS line under the track
+                box(METAL[5], x - TG_X - 0.15, y - 0.15, x + TG_X + 0.15, y + 0.15)
+                for drop in (x - TG_X, x + TG_X):
+                    via(4, drop, y)
+                    box(METAL[4], drop - 0.2, y - 0.2, drop + 0.2, y + 0.2)
+                    via(3, drop, y)
+                    box(METAL[3], drop - 0.1, min(y, row) - 0.145, drop + 0.1, max(y, row) + 0.145)
+                    via(2, drop, row)
+                paths.append(path + half + TG_X + abs(y - row))
     assert max(paths) - min(paths) < 1e-6
     return paths[0]
 
@@ -487,9 +537,9 @@ label("CKDB", 5, 14 * PITCH + CLOCK_X, CKDB_TRACKS[1])
 # cell's D line from the next cell's X line.
 feed_start = 14 * PITCH + CLOCK_X + 0.6
 shield_ys = sorted(set(CKD_TRACKS.values()) | set(CKDB_TRACKS.values()) - {CKDB_TRACKS[0]} | {CLOCK_SHIELD_Y})
-leaves = [PITCH * (index + 0.5) + CLOCK_X for index in range(CELLS)]
+drops = [PITCH * (index + 0.5) + CLOCK_X + side * TG_X for index in range(CELLS) for side in (-1, 1)]
 for y in shield_ys:
-    gaps = leaves if y in (CKD_TRACKS[5], CKDB_TRACKS[5]) else []
+    gaps = drops if y in (CKD_TRACKS[5], CKDB_TRACKS[5]) else []
     start = feed_start if y == CKD_TRACKS[0] else 0.0
     for left, right in zip([start] + [x + 0.41 for x in gaps], [x - 0.41 for x in gaps] + [WIDTH]):
         box(METAL[4], left, y - 0.2, right, y + 0.2)

@@ -3,18 +3,29 @@
 * drv scales the output stage that drives the switch gates
 .subckt switch_cell CS OUTP OUTN TRIM D T CKD CKDB VDDD VSS wsw=16u drv=1
 
-* data complement, settled long before the latch opens
-XIDN DB D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XIDP DB D VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
+* data inverters
+* X and Y each take their source from an equal in-cell inverter, so both latch nodes are driven
+* alike in both directions. With X fed straight from the kit buffer on D and Y from a small
+* inverter, the P switch's gate rose about 90 ps after the N switch's at the slow corner and
+* the output took a second harmonic at -69.5 dBc.
+* YS = not D and XS = not DN: 0.5/1 um, P twice N for equal edges, enough to move a gate and
+* its latch node within the setup the interface rows allow at the fast corner
+XIYN YS D VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIYP YS D VDDD VDDD sg13_lv_pmos w=1u l=0.13u
+* DN = not D only turns D round for INV_X and drives its gate alone: 0.3/0.6 um
+XIDN DN D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XIDP DN D VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
+XIXN XS DN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIXP XS DN VDDD VDDD sg13_lv_pmos w=1u l=0.13u
 
 * transmission gates, open while CKD is low
 * X and Y flip together when the latch opens, so the P and N switch gates move at the same
 * instant. With Y made from X by an inverter, GP lagged GN by a gate delay and the output
 * took a code-dependent error at every transition (second harmonic at -53 dBc).
-XTXN D CKDB X VSS sg13_lv_nmos w=0.3u l=0.13u
-XTXP D CKD X VDDD sg13_lv_pmos w=0.6u l=0.13u
-XTYN DB CKDB Y VSS sg13_lv_nmos w=0.3u l=0.13u
-XTYP DB CKD Y VDDD sg13_lv_pmos w=0.6u l=0.13u
+XTXN XS CKDB X VSS sg13_lv_nmos w=0.3u l=0.13u
+XTXP XS CKD X VDDD sg13_lv_pmos w=0.6u l=0.13u
+XTYN YS CKDB Y VSS sg13_lv_nmos w=0.3u l=0.13u
+XTYP YS CKD Y VDDD sg13_lv_pmos w=0.6u l=0.13u
 
 * keeper pair
 * l=0.5u keeps it weak enough for the gates to overwrite

@@ -14,15 +14,16 @@ START = make_decks.tone_record_start()
 COUNT = make_decks.TONE_COUNT
 
 
-def staircase(delay):
+def staircase(delay, codes=make_decks.TONE_CODES):
     """Ideal output of the whole schedule, stepping delay after each falling edge."""
     time, out, level = [0.0], [0.0], 0.0
-    for index, (_, code) in enumerate(make_decks.tone_schedule()):
+    schedule = make_decks.tone_schedule(codes)
+    for index, (_, code) in enumerate(schedule):
         edge = make_decks.pass_edge(make_decks.TONE_START, index) + delay
         time += [edge, edge]
         out += [level, LSB * code]
         level = LSB * code
-    time.append(make_decks.hold_end(make_decks.TONE_START, len(make_decks.tone_schedule())))
+    time.append(make_decks.hold_end(make_decks.TONE_START, len(schedule)))
     out.append(level)
     return np.array(time), np.array(out)
 
@@ -86,11 +87,11 @@ def test_swapped_current_sign_is_refused():
         post_tone.supply_power_mw(time, current_a, current_d, 1.2, 1.2, START, COUNT * PERIOD)
 
 
-def run_main(monkeypatch, capsys, folder):
+def run_main(monkeypatch, capsys, folder, *name):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
-    post_tone.main()
+    post_tone.main(*name)
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
@@ -139,3 +140,68 @@ def test_ideal_figure_follows_late_switching(tmp_path, monkeypatch, capsys):
     assert float(printed["sfdr_ideal_dbc"]) == pytest.approx(sfdr_dbc(0.75 * codes + 0.25 * np.roll(codes, 1), 25), abs=1e-3)
     assert float(printed["sfdr_ideal_dbc"]) > 67.18 + 4.0
     assert float(printed["sfdr_ideal_dbc"]) == pytest.approx(float(printed["sfdr_dbc"]), abs=1e-3)
+
+
+def test_slow_deck_is_generated():
+    deck = make_decks.tone_slow_deck()
+    assert (ROOT / "benches" / "tone_slow.spice").read_text() == deck
+    assert "wrdata tone_slow.txt v(outn)-v(outp) i(va) i(vd)" in deck
+    assert "tran 1n 5.645000e-07 0 1.900000e-11" in deck
+
+
+def test_slow_record_is_its_own_tone():
+    assert len(make_decks.SLOW_TONE_CODES) == 128
+    assert post_tone.RECORDS["tone_slow"] == (make_decks.SLOW_TONE_CODES, 13)
+    assert post_tone.RECORDS["tone"] == (make_decks.TONE_CODES, 25)
+
+
+def write_record(folder, name, codes):
+    time, out = staircase(0.0, codes)
+    current_a = np.full_like(time, -2.2e-3)
+    current_d = np.full_like(time, -0.8e-3)
+    np.savetxt(folder / f"{name}.txt", np.column_stack([time, out, time, current_a, time, current_d]))
+
+
+def test_slow_record_is_read_with_its_own_codes_and_cycles(tmp_path, monkeypatch, capsys):
+    write_record(tmp_path, "tone_slow", make_decks.SLOW_TONE_CODES)
+    printed = run_main(monkeypatch, capsys, tmp_path, "tone_slow")
+    assert float(printed["sfdr_dbc"]) == pytest.approx(sfdr_dbc(make_decks.SLOW_TONE_CODES, 13), abs=1e-3)
+    assert float(printed["sfdr_ideal_dbc"]) == pytest.approx(float(printed["sfdr_dbc"]), abs=1e-3)
+
+
+def test_slow_record_with_a_second_harmonic_reads_it(tmp_path, monkeypatch, capsys):
+    # a bow of -50 dBc at twice the tone's frequency is read as HD2 and sets the SFDR
+    codes = np.array(make_decks.SLOW_TONE_CODES, dtype=float)
+    n = np.arange(128)
+    amplitude = (codes.max() - codes.min()) / 2
+    bent = codes + amplitude * 10 ** (-50 / 20) * np.cos(2 * np.pi * 2 * 13 * n / 128)
+    write_record(tmp_path, "tone_slow", bent.tolist())
+    printed = run_main(monkeypatch, capsys, tmp_path, "tone_slow")
+    assert float(printed["hd2_dbc"]) == pytest.approx(-50.0, abs=0.5)
+    assert float(printed["sfdr_dbc"]) == pytest.approx(50.0, abs=0.5)
+
+
+def test_slow_record_is_not_read_from_the_typical_file(tmp_path, monkeypatch, capsys):
+    write_record(tmp_path, "tone", make_decks.TONE_CODES)
+    with pytest.raises(FileNotFoundError):
+        run_main(monkeypatch, capsys, tmp_path, "tone_slow")
+
+
+def test_typical_record_in_the_slow_file_fails(tmp_path, monkeypatch, capsys):
+    # 256 samples where 128 are read: the record runs past the file's end
+    time, out = staircase(0.0, make_decks.TONE_CODES[:64])
+    np.savetxt(tmp_path / "tone_slow.txt", np.column_stack([time, out, time, 0 * time - 1e-3, time, 0 * time - 1e-3]))
+    with pytest.raises(ValueError):
+        run_main(monkeypatch, capsys, tmp_path, "tone_slow")
+
+
+def test_garbled_slow_file_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "tone_slow.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+    with pytest.raises(ValueError):
+        run_main(monkeypatch, capsys, tmp_path, "tone_slow")
+
+
+def test_unknown_record_fails(tmp_path, monkeypatch, capsys):
+    write_record(tmp_path, "tone", make_decks.TONE_CODES)
+    with pytest.raises(SystemExit):
+        run_main(monkeypatch, capsys, tmp_path, "tone_fast")

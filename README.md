@@ -116,11 +116,12 @@ bench simulates its extraction.
 ![Array layout](doc/array_layout.png)
 
 The switch row is drawn by layout/switch_row.py: the 28 switch cells in the order of the
-array's ports, the clock buffer with CKD and CKDB on two balanced trees, and the mirrored OUTP
-and OUTN buses, 215.6 x 32.65 um (7,040 um^2). signoff/switch_row.toml holds it to zero DRC
-errors, an LVS match and C(OUTP) with every P switch on within 8 fF of C(OUTN) with every N
-switch on (-0.23 fF on the extracted row in the CI run above), and every bench simulates its
-extraction. The calibration DAC,
+array's ports, each with its data inverters, latch, NOR stages and switches in four tiers and
+its X and Y sides mirrored, the clock buffer with CKD and CKDB on two balanced trees, and the
+mirrored OUTP and OUTN buses, 215.5 x 36.15 um (7,790 um^2). signoff/switch_row.toml holds it
+to zero DRC errors, an LVS match and C(OUTP) with every P switch on within 8 fF of C(OUTN) with
+every N switch on (-0.22 fF on the extracted row, a run by hand), and every bench
+simulates its extraction. The calibration DAC,
 the comparator and the bias are not drawn yet.
 
 ![Switch row layout](doc/switch_row_layout.png)
@@ -158,7 +159,9 @@ others, because it holds the converter's longest run. One bench at one corner ru
 with `make sim BENCH=function CORNER=slow`. `make plots RUN=FOLDER` redraws the datasheet's
 plots from the run folders of a sign-off run (it needs matplotlib, which CI does not install). `make crossed` runs each block's shortest bench at
 the crossed corners, `make iref` the function bench with IREF 10% low and high, and
-`make reload-seed SEED=1` the reload bench with mismatch; none of them is part of CI.
+`make reload-seed SEED=1` the reload bench with mismatch, and `make tone-slow` the
+slow-corner tone on transistors beside the model on the same record (design notes, Slow-corner
+tone); none of them is part of CI.
 
 The project needs the `signoff` command, the sign-off that every landing must pass. Its last
 line decides: only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that

@@ -121,18 +121,21 @@ again from the current script; `signoff run signoff/array.toml` reports it caugh
 layout/switch_row.py draws the switch row with the kit's PCells: the 28 switch cells at a
 6.93 um pitch in the order of the array's top-edge ports (MSB units 1 to 15, LSB bits 0 to 5,
 calibration bits 0 to 6), so the row spans the array's 194 um, and the clock buffer beyond the
-calibration end. Each cell has three tiers: the three switches (P, trim, N) with their tops
-aligned, the two NOR output stages, and the latch. Every switch drain rises on a Metal3 stub
-of the same length to the four Metal4 buses (TRIMP, OUTP, OUTN, TRIMN), and the P and N sides
-of each cell mirror each other, so the two outputs see the same wiring. CKD and CKDB run as two
-balanced trees on Metal5, 111 um of wire from the root to every latch, each over a VSS line and
-with a VSS line between them. The common-source ports sit at the row's bottom edge under their
-cells; the routes to the array keep their estimated loads in nuncal_core until the two are
-assembled. The row is 215.6 x 32.65 um (7,040 um^2) and carries 1,245 fF of extracted
+calibration end. Each cell has four tiers: the three switches (P, trim, N) with their tops
+aligned, the two NOR output stages, the latch, and the three data inverters that feed it. Every
+switch drain rises on a Metal3 stub of the same length to the four Metal4 buses (TRIMP, OUTP,
+OUTN, TRIMN), and the P and N sides of each cell mirror each other, so the two outputs see the
+same wiring; so do the latch's X and Y sides, from their inverters down to the NOR stages. CKD
+and CKDB run as two balanced trees on Metal5, 113 um of wire from the root to every
+transmission gate, each over a VSS line and with a VSS line between them; each leaf is a bar
+along its track with a drop onto each of the cell's two transmission gates. The common-source
+ports sit at the row's bottom edge under their cells; the routes to the array keep their
+estimated loads in nuncal_core until the two are assembled. The row is 215.5 x 36.15 um
+(7,790 um^2, against the switch row's bound of 8,000) and carries 1,447 fF of extracted
 wiring. `signoff run signoff/switch_row.toml` passes DRC in the kit's deck and LVS, and its row
 output_cap_mismatch, C(OUTP) with every P switch on less C(OUTN) with every N switch on, reads
--0.23 fF at all three corners against a bound of 8 fF (extracted row, clean-clone CI run of
-commit 1b9a8ba; picture in doc/switch_row_layout.png).
+-0.22 fF at all three corners against a bound of 8 fF (extracted row, `signoff run
+signoff/switch_row.toml` by hand; picture in doc/switch_row_layout.png).
 The trim switch's gate is fed from both sides of each cell: with it fed from the P side the
 first cut read +0.52 fF, which was two asymmetries of 4 to 5 fF that happened to cancel.
 
@@ -147,13 +150,14 @@ extracted netlist took the spike to 0.10 mV. The two clock trees were also drawn
 other, 118 fF between CKD and CKDB, which slowed CKD's edge from 138 to 420 ps. The fix is in
 the layout: separate trees on Metal5 over VSS (4 fF between them), the transmission gates'
 data and latch contacts 0.7 um apart, and supply lines between the data and latch wiring and
-between X and Y. What remains between D and X (0.09 fF) is mostly inside the transmission gate
-itself. Sharper clock edges first raised the kick of a held code to 0.34 LSB, because the trees
-still coupled into X and Y; the trees over VSS brought it to 0.20. The same bench now reads
-time_ns 2.435 and clock_kick_lsb 0.198 at slow (0.186 at tt, 0.183 at fast), by hand on the
-final layout and the same in the CI run of commit 1b9a8ba. Experiments on copies of an intermediate extraction showed that the coupling
-among a cell's own latch and driver nodes sets most of the remaining kick; realigning CKD and
-CKDB by resizing the trunk drivers did not lower it.
+between X and Y. What remained between D and X (0.09 fF) was mostly inside the transmission
+gate itself. Sharper clock edges first raised the kick of a held code to 0.34 LSB, because the
+trees still coupled into X and Y; the trees over VSS brought it to 0.20. That row read time_ns
+2.435 and clock_kick_lsb 0.198 at slow (0.186 at tt, 0.183 at fast) in the CI run of commit
+1b9a8ba. Experiments on copies of an intermediate extraction showed that the coupling among a
+cell's own latch and driver nodes set most of the remaining kick; realigning CKD and CKDB by
+resizing the trunk drivers did not lower it. The row of today and its figures are in the next
+note but one.
 
 **Linearity moved at slow with the drawn row.** In the CI run of commit 1b9a8ba the trimmed
 INL is 0.39 and 0.45 LSB and the DNL 0.36 and 0.46 LSB at slow (0.17 to 0.35 and 0.18 to 0.34
@@ -164,6 +168,78 @@ have not found the cause. The trim and the normal-mode sweep use different switc
 same cell (the trim switch into TRIMP or TRIMN, the P and N switches in normal mode), so a
 static difference between those paths on the drawn row would show as a carry step; no bench
 yet compares them.
+
+**The second harmonic at the slow corner.** The only transistor tone ran at typical, and the
+model's dynamic terms came from decks with held outputs, so nothing compared the spectrum on
+transistors with the model's at the slow corner, where the specification's SFDR row is judged.
+The slow-corner tone (section below) now does. On the row of commit f796192 it read, at slow
+without mismatch, SFDR 69.51 dBc with HD2 -69.51 and HD3 -75.51 dBc (128 samples, 13 cycles,
+19 ps step; 69.09 dBc at 40 ps and 69.57 dBc at 14 ps), where typical gives HD2 near -82 dBc;
+at the first two seeds 67.20 and 64.80 dBc, each set by HD2 (-67.20 and -64.80 dBc). The model
+on the same record read SFDR 69.30 and HD2 -69.50 dBc without mismatch. These runs were made
+by hand on copies of the deck with the project's pin edges (50 ps). A report of 60 to 61 dBc
+with 100 ps CLK edges and 150 ps DATA edges was not reproduced: the earlier row was run here
+with 50 ps edges only. On the final row those edges read SFDR 73.66 dBc without mismatch and
+66.46 dBc at the first seed (HD2 -81.23 and -74.57 dBc), within 0.03 dB of the 50 ps figures
+(copies of the deck, by hand). With a maximum step of exactly 20 ps every run stopped at 134 ns with
+"timestep too small" at VDDD's source, so the deck caps the step at 19 ps.
+
+The cause was a difference between the two directions of a cell's step. X took its source
+straight from the kit buffer on D, Y from a small in-cell inverter (0.3/0.6 um), and the
+drawn latch loaded X with 1.9 fF more wire than Y. At slow the P switch's gate rose about
+90 ps after the N switch's, and in a deck that toggles unit 8 alone the output's centroid
+came 11.4 ps later on the down step than on the up step (1021.5 against 1010.1 ps after the
+edge). With VDDD raised to 1.32 V the excess HD2 went; with VDDA raised it stayed. In a copy of
+the extracted netlist, each added fF on X moved the two directions about 9 ps apart.
+
+The latch now takes both sources from equal in-cell inverters (YS from D, XS from D through a
+third, 0.3/0.6 um inverter), and the layout mirrors X and Y from the inverters down to the NOR
+stages. The inverters are a fourth tier over the latch, which makes the row 3.5 um taller.
+Three attempts are recorded, each on the extracted row:
+1. Mirrored latch and inverters, the clock rows running across the cell to both
+   transmission gates. The unit-8 toggle's two directions came within 1 ps (964.3 and 965.1 ps
+   at slow), and on the intermediate layout before the last moves the tone at slow read SFDR
+   71.53 dBc, HD2 -81.39 dBc (typical 70.64 dBc). The clock kick of a held code rose to 0.320
+   LSB at slow (row at most 0.25): the clock rows crossed X, Y and the keepers' gates (X to CKD
+   0.21 fF, 0.048 before), and X and Y, now 4.1 and 4.2 fF against 7.6 and 5.7 fF, took more
+   from each edge.
+2. Each transmission gate under its own clock drops, from a bar along the tree's last track,
+   with no clock line across the cell: X to CKD 0.041 fF and to CKDB 0.023 fF, X and Y alike.
+   The kicks at the clock edges fell to 0.21 LSB at slow, but the data edge, which comes while
+   the gates are off, kicked the output by 0.32 LSB there, and the bench read 0.303 LSB at tt
+   and 0.285 at fast. XS coupled 0.068 fF into X and YS as much into Y, so the low latch node
+   rose with its own source, and the NOR stage passed that onto the on switch's gate. In copies
+   of this extracted netlist, 1.5 fF more on X and Y read 0.29 LSB at slow and a stronger keeper
+   (0.3 or 0.2 um long) 0.31 and 0.30. On the third attempt's layout without its Metal1 over
+   the gates (0.266 LSB), removing the sources' coupling to X and Y read 0.19 LSB, and
+   removing the latch nodes' coupling to the switch gates (X to GN 0.14 fF) 0.26.
+3. The transmission gates' contacts 1.03 um apart instead of 0.89, a Metal1 strip over each
+   gate tied to the rail beyond it, and the VSS lines between the latch and source lines run
+   down the NOR tier as well: XS to X 0.030 fF, X to GN 0.136 fF and Y to GP 0.174 fF. The
+   settling bench reads clock_kick_lsb 0.204, 0.198 and 0.199 and time_ns 2.410, 2.244 and
+   2.165 at slow, tt and fast, and the interface bench setup -0.0557 ns at fast (row at most
+   -0.05) and hold at most 0.089 ns (`signoff sim signoff/nuncal.toml settling` and
+   `interface`, each at the three corners, by hand).
+On this row `make tone-slow` reads, at slow, SFDR 73.69 dBc with HD2 -81.25 and HD3 -73.69
+dBc without mismatch, and 66.49 and 66.30 dBc at the first two seeds, each set by HD3 (-66.49
+and -66.30 dBc; HD2 -74.55 and -70.26 dBc). The six devices added to every cell move each
+later device's draw of mismatch, so a seed's sample is not the same part as before and the
+seeds' figures are not comparable one by one with the earlier row's.
+
+The model, with parameters from the same netlist, corner and seed, reads on the same record
+SFDR 68.50 dBc, HD2 -88.47 and HD3 -74.11 dBc without mismatch, and 64.08 and 64.60 dBc at the
+two seeds (HD2 -69.26 and -78.79 dBc). Without mismatch its largest spur is bin 63, where the
+record's own quantisation, the alias of its fifth harmonic, lies at -66.0 dBc; the transistor
+tone reads it at -74.3 dBc. The model's LSB skews from the row deck (bits 0 to 3 switching 47
+to 88 ps after the class's reference, bits 4 and 5 18 to 22 ps before it, without mismatch)
+lift it to -68.5 dBc; with them set to zero in a copy of the parameters the model reads it at
+-75.6 dBc and SFDR 73.9 dBc. So the model stays within 3 dB of the transistors on the worst
+of the two seeds (SFDR 2.2 dB under, HD2 1.0 dB over) but not without mismatch (SFDR 5.2 dB
+under, HD2 7.2 dB under), and those two goals stand open in signoff/pending. The model bench
+at slow (`signoff sim signoff/nuncal.toml model --corner slow`, 7 seeds, by hand) reads SFDR
+60.93 to 71.94 dBc. Seed 4 is set by its fourth harmonic (-60.93 dBc), which comes from the
+MSB units' skews: with them set to zero in a copy of its parameters it reads 71.45 dBc. Their
+spread over the seven seeds is 11.0 ps rms, 11.2 ps before.
 
 ## Trim
 
@@ -740,6 +816,34 @@ dBc, set by the second harmonic, sample 4 at 65.47 dBc, set by the third, and sa
 The per-cell instants move HD3 at slow: the LSB and calibration bits that switch 40 to 140 ps
 after the class's reference are what the centroid matching of the next part is for. INL 0.17
 to 0.42 LSB and DNL 0.11 to 0.43 LSB over the 21 model runs stay within their rows.
+
+## Slow-corner tone
+
+`make tone-slow` runs benches/tone_slow/tone_slow.toml with `signoff run`, outside CI: the
+whole converter at the slow corner (ss, 1.08 V, -40 C, wcs passives), the extracted array and
+switch row with the other blocks as schematics, the logic cosimulated through the macro's own
+bridges, the reset table (untrimmed), and a -1 dBFS tone of 128 samples and 13 cycles (25.39
+MHz) played after eight warm-up samples, with a 19 ps maximum step. It runs without mismatch
+and at the sign-off's first two seeds, and beside each the model with parameters from the same
+netlist, corner and seed on the same record. Its rows ask SFDR of at least 60 dBc and HD2 of at
+most -60 dBc of each; its goals hold the model within 3 dB of the transistors on SFDR and on
+HD2, without mismatch and on the worst of the two seeds.
+
+| Run (slow) | Transistors SFDR / HD2 / HD3 (dBc) | Model SFDR / HD2 / HD3 (dBc) |
+|---|---|---|
+| without mismatch | 73.69 / -81.25 / -73.69 | 68.50 / -88.47 / -74.11 |
+| seed 1 | 66.49 / -74.55 / -66.49 | 64.08 / -69.26 / -64.08 |
+| seed 2 | 66.30 / -70.26 / -66.30 | 64.60 / -78.79 / -72.05 |
+
+(`make tone-slow` on the row of this commit, run by hand; it ends SIGNOFF OPEN with the two
+goals below open.) Every row is met. Of the goals,
+the worst of the two seeds lies within 3 dB (SFDR -2.22 dB, HD2 +1.01 dB, model less
+transistors), and without mismatch both miss (SFDR -5.19 dB, HD2 -7.22 dB); those two stand
+in signoff/pending, with their cause in the note on the second harmonic at the slow corner
+(Drawn switch row). The ideal record, read through the circuit's switching delay and output pole, gives
+71.78 dBc (sfdr_ideal_dbc); without mismatch the transistor tone reads 73.69 dBc, its largest
+spur the third harmonic. Each transistor run takes about 22 CPU min, the model's runs about
+3 CPU min each; with six jobs on eight cores its rows took 1434 s (24 min).
 
 ## Logic flow
 
