@@ -30,24 +30,24 @@ output in normal mode, which keeps the end-point INL within 1 LSB.
 
 | Row | Limit | Worst | Where | Range | Source |
 |---|---|---|---|---|---|
-| inl | at most 1.0 LSB | 0.4457 | slow sample 1 | 0.2194 to 0.4457 (6 runs) | transistors, extracted array and switch row |
-| dnl | at most 0.75 LSB | 0.4597 | slow sample 1 | 0.193 to 0.4597 (6 runs) | transistors, extracted array and switch row |
+| inl | at most 1.0 LSB | 0.3386 | slow sample 2 | 0.1848 to 0.3386 (6 runs) | transistors, extracted array and switch row |
+| dnl | at most 0.75 LSB | 0.3145 | slow sample 2 | 0.1197 to 0.3145 (6 runs) | transistors, extracted array and switch row |
 | trim_cycles | at most 160 cycles | 145 | tt sample 1 | 145 to 145 (6 runs) | transistors, extracted array and switch row |
 | trim_saturated | at most 0 words | 0 | tt sample 1 | 0 to 0 (6 runs) | transistors, extracted array and switch row |
-| model_agreement | at most 0.2 LSB | 0.06227 | slow sample 1 | 0.02473 to 0.06227 (6 runs) | model against transistors |
-| inl_stretch (stretch) | at most 0.5 LSB | 0.4457 | slow sample 1 | 0.2194 to 0.4457 (6 runs) | transistors, extracted array and switch row |
-| model_inl | at most 1.0 LSB | 0.4165 | fast sample 7 | 0.1718 to 0.4165 (21 runs) | model |
-| model_dnl | at most 0.75 LSB | 0.4295 | tt sample 4 | 0.1091 to 0.4295 (21 runs) | model |
-| model_inl_stretch (stretch) | at most 0.5 LSB | 0.4165 | fast sample 7 | 0.1718 to 0.4165 (21 runs) | model |
-| sfdr | at least 60 dBc | 63.96 | slow sample 7 | 63.96 to 67.86 (7 runs) | model |
-| sfdr_stretch (stretch) | at least 66 dBc | 63.96 | slow sample 7 | 63.96 to 67.86 (7 runs) | model |
-| settling | at most 3.0 ns | 2.435 | slow |  | transistors, extracted array and switch row |
-| power | at most 8.0 mW | 3.429 | tt |  | transistors, extracted array and switch row |
+| model_agreement | at most 0.2 LSB | 0.04854 | slow sample 1 | 0.02478 to 0.04854 (6 runs) | model against transistors |
+| inl_stretch (stretch) | at most 0.5 LSB | 0.3386 | slow sample 2 | 0.1848 to 0.3386 (6 runs) | transistors, extracted array and switch row |
+| model_inl | at most 1.0 LSB | 0.4932 | slow sample 7 | 0.1789 to 0.4932 (21 runs) | model |
+| model_dnl | at most 0.75 LSB | 0.4138 | tt sample 1 | 0.1454 to 0.4138 (21 runs) | model |
+| model_inl_stretch (stretch) | at most 0.5 LSB | 0.4932 | slow sample 7 | 0.1789 to 0.4932 (21 runs) | model |
+| sfdr | at least 60 dBc | 60.93 | slow sample 4 | 60.93 to 71.94 (7 runs) | model |
+| sfdr_stretch (stretch) | at least 66 dBc | 60.93 | slow sample 4 | 60.93 to 71.94 (7 runs) | model |
+| settling | at most 3.0 ns | 2.41 | slow |  | transistors, extracted array and switch row |
+| power | at most 8.0 mW | 3.455 | tt |  | transistors, extracted array and switch row |
 | logic_power | at most 8.0 mW | 1.853 | flow bench |  | routed logic |
-| function | at most 1.0 LSB | 0.3714 | fast | 0.1906 to 0.3714 (3 runs) | transistors, extracted array and switch row |
-| function_tt | at least 60 dBc | 70.63 | tt |  | transistors, extracted array and switch row |
-| msb_sigma | at most 0.007  | 0.002578 | tt, sigma/mean of 30 samples |  | transistors, extracted array and switch row |
-| lsb_sigma | at most 0.01  | 0.004985 | tt, sigma/mean of 30 samples |  | transistors, extracted array and switch row |
+| function | at most 1.0 LSB | 0.3736 | fast | 0.1929 to 0.3736 (3 runs) | transistors, extracted array and switch row |
+| function_tt | at least 60 dBc | 70.61 | tt |  | transistors, extracted array and switch row |
+| msb_sigma | at most 0.007  | 0.00255 | tt, sigma/mean of 30 samples |  | transistors, extracted array and switch row |
+| lsb_sigma | at most 0.01  | 0.004819 | tt, sigma/mean of 30 samples |  | transistors, extracted array and switch row |
 | logic_bench | at most 0 failures | 0 | tt |  | Icarus, logic and model |
 | logic_reset | at most 0 outputs | 0 | tt |  | Icarus, logic and model |
 | slack_slow | at least 0 ns | 0.2066 | flow bench |  | routed logic |
@@ -55,45 +55,54 @@ output in normal mode, which keeps the end-point INL within 1 LSB.
 | route_violations | at most 0 violations | 0 | flow bench |  | routed logic |
 | reload_inl (ours) | at most 1.0 LSB | 0.2191 | tt, hot sweep (cold 0.1604) |  | transistors, extracted array and switch row |
 | reload_dnl (ours) | at most 0.75 LSB | 0.2368 | tt, hot sweep (cold 0.1722) |  | transistors, extracted array and switch row |
-| bias_ratio_sigma (ours) | at most 0.004  | 0.002201 | tt, sigma/mean of 30 samples |  | transistors, extracted array and switch row |
+| bias_ratio_sigma (ours) | at most 0.004  | 0.002222 | tt, sigma/mean of 30 samples |  | transistors, extracted array and switch row |
 | bias_ratio (ours) | at least 0.9925 and at most 1.0075  | 1.006 | fast | 1.003 to 1.006 (3 runs) | transistors, extracted array and switch row |
 | driver_slack (ours) | at least 0.1 ns | 0.3651 | flow bench |  | routed logic |
-| clock_kick (ours) | at most 0.25 LSB | 0.1983 | slow | 0.1834 to 0.1983 (3 runs) | transistors, extracted array and switch row |
+| clock_kick (ours) | at most 0.25 LSB | 0.2039 | slow | 0.1978 to 0.2039 (3 runs) | transistors, extracted array and switch row |
 | startup_settle (ours) | at most 10 us | 0.7202 | fast | 0.5047 to 0.7202 (3 runs) | transistors, extracted array and switch row |
-| replica_overshoot (ours) | at most 10 % | 3.517e-07 | slow | 0 to 3.517e-07 (3 runs) | transistors, extracted array and switch row |
-| tone_hd2 (ours) | at most -60 dBc | -81.86 | tt |  | transistors, extracted array and switch row |
-| tone_hd3 (ours) | at most -60 dBc | -70.63 | tt |  | transistors, extracted array and switch row |
-| model_tone_sfdr (ours) | at least 60 dBc | 70.68 | tt |  | model, nominal |
-| model_tone_hd2 (ours) | at most -60 dBc | -81.99 | tt |  | model, nominal |
-| model_tone_hd3 (ours) | at most -60 dBc | -70.68 | tt |  | model, nominal |
-| interface_hold_fast (ours) | at most 0.15 ns | 0.07373 | fast |  | transistors, extracted switch row |
-| interface_hold (ours) | at most 0.25 ns | 0.1128 | slow | 0.07373 to 0.1128 (3 runs) | transistors, extracted switch row |
-| interface_setup_fast (ours) | at most -0.05 ns | -0.06748 | fast |  | transistors, extracted switch row |
-| interface_setup (ours) | at most -0.05 ns | -0.06748 | fast | -0.1535 to -0.06748 (3 runs) | transistors, extracted switch row |
+| replica_overshoot (ours) | at most 10 % | 2.178e-07 | tt | 0 to 2.178e-07 (3 runs) | transistors, extracted array and switch row |
+| tone_hd2 (ours) | at most -60 dBc | -83.81 | tt |  | transistors, extracted array and switch row |
+| tone_hd3 (ours) | at most -60 dBc | -70.61 | tt |  | transistors, extracted array and switch row |
+| model_tone_sfdr (ours) | at least 60 dBc | 70.5 | tt |  | model, nominal |
+| model_tone_hd2 (ours) | at most -60 dBc | -97.42 | tt |  | model, nominal |
+| model_tone_hd3 (ours) | at most -60 dBc | -70.73 | tt |  | model, nominal |
+| interface_hold_fast (ours) | at most 0.15 ns | 0.0542 | fast |  | transistors, extracted switch row |
+| interface_hold (ours) | at most 0.25 ns | 0.08941 | slow | 0.0542 to 0.08941 (3 runs) | transistors, extracted switch row |
+| interface_setup_fast (ours) | at most -0.05 ns | -0.05574 | fast |  | transistors, extracted switch row |
+| interface_setup (ours) | at most -0.05 ns | -0.05574 | fast | -0.1222 to -0.05574 (3 runs) | transistors, extracted switch row |
 
-Every figure above comes from one clean-clone run of `bash .ci/run` on commit 6b20e67 (an empty
+Every figure above comes from one clean-clone run of `bash .ci/run` on commit 2080a92 (an empty
 HOME, CI=true, the distribution's python3, the shared documents beside the clone), which runs
 `make test` and so `signoff run` on every configuration (build/signoff/*/spec/values.csv).
-That run took 3447 s (57 min) and 331 CPU min on 8 cores and exited 0:
-513 tests passed with 1 listed miss, the 13 logic tests passed, and the array, the switch row,
-the reload and the converter all ended SIGNOFF PASS with `signoff/pending` empty; the
-converter's four planted faults and each drawn block's layout fault were caught. The model's
-HD2 and HD3 on the tone record lie within 0.13 dB of the transistors' (goals within 3 dB). The
-stretch SFDR of 66 dBc is missed at four of seven seeds (worst 63.96 dBc); stretch rows are
+That run took 3138 s (52 min) and 317 CPU min on 8 cores and exited 0:
+523 tests passed with 1 listed miss, the 13 logic tests passed, and the array, the switch row
+and the reload ended SIGNOFF PASS; the converter ended SIGNOFF OPEN, every row met and one
+goal open in `signoff/pending`: the model's HD2 on the tone record, -97.42 dBc against the
+transistors' -83.81 dBc (goal within 3 dB; its HD3 lies within 0.13 dB). The converter's four
+planted faults and each drawn block's layout fault were caught. The stretch SFDR of 66 dBc is
+missed at three of seven seeds (worst 60.93 dBc, set by the fourth harmonic); stretch rows are
 printed and do not gate. The design notes give each bench's CPU time (Run times). The logic
 meets its 4 ns clock at both Liberty corners and keeps 0.365 ns at the switch drivers' inputs
 against the interface bench's setup and hold. The power goal, analog and logic together, is
-3.43 + 1.85 = 5.28 mW against 8 mW.
+3.45 + 1.85 = 5.31 mW against 8 mW.
 Transistor figures are on the extracted array and switch row (capacitance only) with the
 calibration DAC, comparator and bias as schematics. Model figures come from the real-number
 model with parameters read at ports from the same netlist, corner and seed. Rows not met stand in `signoff/pending`, which CI prints.
 
 The transistor tone's 256-sample record quantises to a spur of its own at -67.2 dBc. Read as the
 circuit's samples are, through the record's own switching delay and output pole, the ideal
-record gives `sfdr_ideal_dbc` = 71.03 dBc against the circuit's 70.63 dBc, so the tone shows the
+record gives `sfdr_ideal_dbc` = 70.95 dBc against the circuit's 70.61 dBc, so the tone shows the
 60 dBc row met and little more. The specification's SFDR row
 belongs to the model's 4096-sample record with slow-corner parameters. The function bench runs
 without a trim, so its error carries the bias ratio's step of about 0.2 LSB at every carry.
+
+The same tone at the slow corner, where the SFDR row is judged, runs on transistors beside the
+model outside CI (`make tone-slow`: 128 samples, 19 ps step, untrimmed, a run by hand on the
+commit of the CI run). The transistors read 73.69 dBc without mismatch and 66.49 and 66.30 dBc
+at the first two seeds, each set by the third harmonic; the model reads 68.50, 64.08 and 64.60
+dBc on the same records. Its goals hold the model within 3 dB: on the worst seed they are met,
+and without mismatch they stand open in `signoff/pending` (SFDR 5.19 dB and HD2 7.22 dB under
+the transistors'; design notes, Drawn switch row and Slow-corner tone).
 
 The model (model/nuncal_model.sv) takes its currents at ports from the linearity bench's own
 netlist, corner and seed, and agrees with the transistor sweep to the figure of the
@@ -120,7 +129,7 @@ array's ports, each with its data inverters, latch, NOR stages and switches in f
 its X and Y sides mirrored, the clock buffer with CKD and CKDB on two balanced trees, and the
 mirrored OUTP and OUTN buses, 215.5 x 36.15 um (7,790 um^2). signoff/switch_row.toml holds it
 to zero DRC errors, an LVS match and C(OUTP) with every P switch on within 8 fF of C(OUTN) with
-every N switch on (-0.22 fF on the extracted row, a run by hand), and every bench
+every N switch on (-0.22 fF on the extracted row in the CI run above), and every bench
 simulates its extraction. The calibration DAC,
 the comparator and the bias are not drawn yet.
 
@@ -137,10 +146,12 @@ the comparator and the bias are not drawn yet.
 
 The locked corners keep both supplies equal. The two supplies may sit at opposite ends of the
 range: with VDDA at 1.08 V and VDDD at 1.32 V, and the reverse, every block's shortest bench
-holds its limits (the crossed-corner table in the design notes). With VDDA low and VDDD high
-the on switch keeps 137 mV across it at full scale and the function error rises to
+held its limits on the earlier switch row (the crossed-corner table in the design notes). With
+VDDA low and VDDD high the on switch kept 137 mV across it at full scale and the function error
+rose to
 0.28 LSB (limit 1.0), against 0.17 to 0.38 LSB at the other crossings
-(`make crossed`, extracted array, without mismatch).
+(`make crossed`, extracted array, without mismatch, on the switch row of commit 6b20e67,
+before each cell had its own data inverters; not yet run again on the present row).
 
 ## Using it
 

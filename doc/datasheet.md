@@ -10,7 +10,7 @@ end-point INL stays within 1 LSB.
 
 Every figure below names the run that made it and says whether it comes from transistors or
 from the real-number model. The CI run is one clean-clone run of `bash .ci/run` on commit
-6b20e67, which runs the sign-off on every configuration in signoff/. Its transistor benches
+2080a92, which runs the sign-off on every configuration in signoff/. Its transistor benches
 simulate the extracted unit array and switch row (capacitance only) with the calibration DAC,
 comparator and bias as schematics, and its model benches run the model with parameters read
 at ports from the same netlist at each corner and seed.
@@ -60,7 +60,7 @@ DATA is taken on a rising CLK edge, decoded into the thermometer count, the six 
 table word of that count, and registered again on the next rising edge. The switch drivers
 pass the new state at the falling edge that follows. The output therefore moves 1.5 clock
 cycles (6 ns at 250 MHz) after the rising edge that took DATA, plus the switches' own delay,
-and a full-scale step is within 0.5 LSB 2.44 ns after that falling edge at the slow
+and a full-scale step is within 0.5 LSB 2.41 ns after that falling edge at the slow
 corner (settling row). The comparator draws no current, and the table and trim engine get no
 clock.
 
@@ -99,12 +99,13 @@ synchroniser, so a trim starts two cycles after the edge that sees it high.
 | Full scale | 2 mA differential at IREF = 62.5 uA, 32 x IREF | design; IREF within 10% checked by `make iref` |
 | Output swing | each output from VDDA down to VDDA - 0.2 V into its 100 ohm | design |
 | Output resistance of the output that carries full scale (code 0 or 1023) | 71 kOhm | model bench ports run, tt sample 1, CI run |
-| Output capacitance of the macro, each output | 0.30 pF with no source on it, 0.39 pF with every source on it | same run, at 100 MHz |
-| Glitch impulse before a full-scale step, rising / falling, differential | 1.37 / 2.44 pV s | settling bench, slow, CI run |
+| Output capacitance of the macro, each output | 0.30 pF with no source on it; each source adds 0.34 to 13.8 fF as it joins, 0.16 pF summed over the 28 | model_tone bench's capacitance run, tt, CI run, at 100 MHz |
+| Glitch impulse before a full-scale step, rising / falling, differential | 1.73 / 1.83 pV s | settling bench, slow, CI run |
 
 The glitch impulse is the area of the output's move the wrong way before a full-scale step,
 from the falling CLK edge until the output crosses back through its level before the step.
-The two directions differ, so it is a code-dependent error; no row limits it yet.
+The two directions differ by 6%, so a small part of it is a code-dependent error; no row
+limits it yet.
 
 Full scale follows IREF in proportion, and the trim and the linearity are ratios, so an IREF
 error is a gain error. Every figure above used 62.5 uA from a source of 10 Mohm and 2 pF. With
@@ -112,17 +113,18 @@ IREF 10% low and 10% high, the largest error of the untrimmed full-scale sine ag
 end-point line stays at 0.18 to 0.42 LSB (limit 1.0) at tt, slow, fast and with VDDA at 1.08 V
 against VDDD at 1.32 V, where the outputs have the least headroom, against 0.19 to 0.38 LSB at
 62.5 uA (`make iref`, transistors, extracted array, without mismatch, a run outside CI, design
-notes, Crossed corners). An IREF within 10% of 62.5 uA therefore sets full scale without
-costing linearity.
+notes, Crossed corners). That run was made on the switch row of commit 6b20e67, before each
+cell had its own data inverters, and has not been made again on the present row. An IREF
+within 10% of 62.5 uA therefore set full scale without costing linearity there.
 
 ### Power
 
 | Supply | Power at 250 MS/s, tt | Source |
 |---|---|---|
 | VDDA (array, bias, calDAC, loads) | 3.23 mW | tone bench, transistors, CI run |
-| VDDD (switch drivers, clock buffer) | 0.20 mW | tone bench, transistors, CI run |
+| VDDD (switch drivers, clock buffer) | 0.22 mW | tone bench, transistors, CI run |
 | VDDD (logic) | 1.85 mW | flow bench, routed logic at typical Liberty, an estimate |
-| Total | 5.28 mW | limit 8 mW |
+| Total | 5.31 mW | limit 8 mW |
 
 The tone bench plays a -1 dBFS tone, and the logic's estimate toggles DATA at random with the
 table and trim engine gated off.
@@ -135,25 +137,29 @@ before the trim writes the table. The tone and the sine run without a trim.
 
 | Figure | Limit | Worst | Worst before trim | Runs | Source |
 |---|---|---|---|---|---|
-| INL, end-point | 1.0 LSB | 0.45 (slow sample 1) | 0.65 | 3 corners, 2 seeds each | transistors |
-| DNL, carry steps included | 0.75 LSB | 0.46 (slow sample 1) | 0.70 | 3 corners, 2 seeds each | transistors |
-| INL, all 1024 codes | 1.0 LSB | 0.42 (fast sample 7) | 1.03 | 3 corners, 7 seeds each | model |
-| DNL, all 1024 codes | 0.75 LSB | 0.43 (tt sample 4) | 0.74 | 3 corners, 7 seeds each | model |
-| Model INL against transistors | 0.2 LSB | 0.062 | | 3 corners, 2 seeds each | model and transistors |
+| INL, end-point | 1.0 LSB | 0.34 (slow sample 2) | 0.64 | 3 corners, 2 seeds each | transistors |
+| DNL, carry steps included | 0.75 LSB | 0.31 (slow sample 2) | 0.71 | 3 corners, 2 seeds each | transistors |
+| INL, all 1024 codes | 1.0 LSB | 0.49 (slow sample 7) | 1.09 | 3 corners, 7 seeds each | model |
+| DNL, all 1024 codes | 0.75 LSB | 0.41 (tt sample 1) | 0.76 | 3 corners, 7 seeds each | model |
+| Model INL against transistors | 0.2 LSB | 0.049 | | 3 corners, 2 seeds each | model and transistors |
 | Trim length | 160 cycles | 145 | | 3 corners, 2 seeds each | transistors, logic cosimulated |
 | Saturated words | 0 | 0 | | 3 corners, 2 seeds each | transistors, logic cosimulated |
-| Full-scale settling to 0.5 LSB | 3.0 ns | 2.44 | | slow | transistors |
-| SFDR, -1 dBFS at 24.6 MHz | at least 60 dBc | 64.0 (slow sample 7) | | slow, 7 seeds | model |
+| Full-scale settling to 0.5 LSB | 3.0 ns | 2.41 | | slow | transistors |
+| SFDR, -1 dBFS at 24.6 MHz | at least 60 dBc | 60.9 (slow sample 4) | | slow, 7 seeds | model |
 | SFDR, -1 dBFS at 24.4 MHz | at least 60 dBc | 70.6 | | tt, nominal | transistors, no trim |
-| Power, analog and drivers | 8 mW | 3.43 | | tt | transistors |
+| SFDR, -1 dBFS at 25.4 MHz, 128 samples | at least 60 dBc | 66.3 (slow sample 2) | | slow, nominal and 2 seeds | transistors, no trim, `make tone-slow` |
+| Power, analog and drivers | 8 mW | 3.45 | | tt | transistors |
 | Power, logic | 8 mW | 1.85 | | typical Liberty | routed logic |
 | Largest error of a full-scale sine | 1.0 LSB | 0.37 (fast) | | 3 corners, nominal | transistors, no trim |
 | MSB unit current, sigma over mean | 0.7% | 0.26% | | tt, 30 seeds | transistors |
-| LSB unit current, sigma over mean | 1.0% | 0.50% | | tt, 30 seeds | transistors |
+| LSB unit current, sigma over mean | 1.0% | 0.48% | | tt, 30 seeds | transistors |
 
-The stretch goals are INL within 0.5 LSB, met on transistors (0.45 LSB) and on the model
-(0.42 LSB), and SFDR of at least 66 dBc, missed at four of the seven seeds (worst 64.0 dBc,
-set by the second harmonic).
+The stretch goals are INL within 0.5 LSB, met on transistors (0.34 LSB) and on the model
+(0.49 LSB), and SFDR of at least 66 dBc, missed at three of the seven seeds (worst 60.9 dBc,
+set by the fourth harmonic, which comes from that seed's spread of MSB switching instants).
+The row of the 128-sample tone at the slow corner comes from `make tone-slow`, a run by hand
+outside CI on the commit of the CI run (design notes, Slow-corner tone); without mismatch it
+reads 73.7 dBc.
 
 The transistor sweep holds codes 0 and 1023, both codes of each of the 15 carries and every
 code of the middle segment (448 to 511), 94 codes after trim. Before trim it holds the end codes

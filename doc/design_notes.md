@@ -134,8 +134,8 @@ estimated loads in nuncal_core until the two are assembled. The row is 215.5 x 3
 (7,790 um^2, against the switch row's bound of 8,000) and carries 1,447 fF of extracted
 wiring. `signoff run signoff/switch_row.toml` passes DRC in the kit's deck and LVS, and its row
 output_cap_mismatch, C(OUTP) with every P switch on less C(OUTN) with every N switch on, reads
--0.22 fF at all three corners against a bound of 8 fF (extracted row, `signoff run
-signoff/switch_row.toml` by hand; picture in doc/switch_row_layout.png).
+-0.22 fF at all three corners against a bound of 8 fF (extracted row, clean-clone CI run of
+commit 2080a92; picture in doc/switch_row_layout.png).
 The trim switch's gate is fed from both sides of each cell: with it fed from the P side the
 first cut read +0.52 fF, which was two asymmetries of 4 to 5 fF that happened to cancel.
 
@@ -236,10 +236,23 @@ lift it to -68.5 dBc; with them set to zero in a copy of the parameters the mode
 -75.6 dBc and SFDR 73.9 dBc. So the model stays within 3 dB of the transistors on the worst
 of the two seeds (SFDR 2.2 dB under, HD2 1.0 dB over) but not without mismatch (SFDR 5.2 dB
 under, HD2 7.2 dB under), and those two goals stand open in signoff/pending. The model bench
-at slow (`signoff sim signoff/nuncal.toml model --corner slow`, 7 seeds, by hand) reads SFDR
-60.93 to 71.94 dBc. Seed 4 is set by its fourth harmonic (-60.93 dBc), which comes from the
+at slow (`signoff sim signoff/nuncal.toml model --corner slow`, 7 seeds, by hand, and the
+same in the CI runs) reads SFDR 60.93 to 71.94 dBc. Seed 4 is set by its fourth harmonic (-60.93 dBc), which comes from the
 MSB units' skews: with them set to zero in a copy of its parameters it reads 71.45 dBc. Their
 spread over the seven seeds is 11.0 ps rms, 11.2 ps before.
+
+At typical the same change took the model's tone away from the transistors'. In the clean-clone
+CI run of 329d0fd (and again in that of 2080a92) every row held, and the transistor tone read
+HD2 -83.81 and HD3 -70.61 dBc, but the model read HD2 -97.42 and HD3 -70.73 dBc, so the goal
+on HD2 missed by 13.61 dB where it had held within 0.13 dB. The model's second harmonic came
+from its class charges per direction; with both latch nodes driven alike those came out nearly
+equal (an MSB unit joining OUTP 2.116e-16 C/um, joining OUTN 2.139e-16 C/um, against 2.85e-16
+and 2.69e-16 when attempt 3 of the model's tone was fitted), while the transistors keep a
+second harmonic whose cause we have not found. One candidate, not tested: the kick of the
+data edge, which comes while the gates are off (0.26 ns before the falling CLK edge at the
+slow corner, in the settling bench with the cell's nodes saved). Wherever it falls inside the
+step fit's level window, 1.2 to 0.3 ns before the edge, the step deck does not count it as
+transition charge. The goal stands open in signoff/pending.
 
 ## Trim
 
@@ -315,7 +328,10 @@ settled in 92 to 113 ns and 259 to 368 ns. That injection is not part of the com
 
 The locked corners keep process, supply and temperature together. benches/crossed/crossed.toml
 pulls them apart and runs each block's shortest bench once at ten crossings (`make crossed`,
-kept out of signoff/ so that CI does not run it). Every run is without mismatch.
+kept out of signoff/ so that CI does not run it). Every run is without mismatch. The tables
+below, and the IREF table at the end, were made on the switch row of commit 6b20e67, before
+each cell had its own data inverters; neither `make crossed` nor `make iref` has been run on
+the present row.
 
 | Corner | Devices | VDDA (V) | VDDD (V) | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -540,6 +556,41 @@ against 28. The transistor runs did not grow: a linearity run took 23 to 26 CPU 
 to 34, and the tone 16.5 against 24.2. We did not find out how much of that comes from the
 extraction and how much from the machine, which ran the two CI runs on different days.
 
+**The row with data inverters made CI longer.** Each switch cell has six more devices, and
+the converter's runs take longer: in the clean-clone CI run of commit 329d0fd a linearity run
+took about 30 CPU min instead of 24, and the whole run 3615 s (60.3 min) and 365 CPU min by
+`time` around `.ci/run`, over the plan's 60 minutes by 15 s. The CI run of 2080a92, which
+changes only signoff/pending, took 3138 s (52.3 min) and 317 CPU min with the same benches
+and the same figures, except the flow's: the flow's routed logic came out with 2,063 cells in
+the first run and 2,067 in the second (and in the runs before), so its slacks and power
+differ between the two (slow slack 0.108 against 0.207 ns, at the drivers 0.279 against 0.365
+ns); the documents take the second. We have not found what made the first run 8 minutes
+slower. CPU time of each bench in the run of 329d0fd, sampled as below:
+
+| Bench | Configuration | Runs | CPU min in all (329d0fd) | CPU min in all (1b9a8ba) |
+|---|---|---|---|---|
+| linearity | nuncal | 6 | 179.6 | 145.4 |
+| model | nuncal | 21 | 70.2 | 51.9 |
+| reload | reload | 1 | 22.5 | 26.0 |
+| tone | nuncal | 1 | 18.0 | 16.5 |
+| function | nuncal | 3 | 14.4 | 12.5 |
+| startup | nuncal | 3 | 10.7 | 9.5 |
+| model_tone | nuncal | 1 | 9.0 | 6.0 |
+| planted faults | nuncal, array, switch_row | 6 | 8.8 | 6.0 |
+| settling | nuncal | 3 | 7.9 | 6.8 |
+| replica_step | nuncal | 3 | 5.9 | 4.9 |
+| interface | nuncal | 3 | 4.5 | 4.8 |
+| flow | nuncal | 1 | 3.0 | 5.5 |
+| units | nuncal | 29 | 0.9 | 1.4 |
+| switch_row_cap | switch_row | 3 | 0.2 | 0.3 |
+| logic | nuncal | 1 | 0.1 | 0.1 |
+| DRC, LVS, extraction, tests, builds | all | | 1.5 | 1.7 |
+| all | | | 357.1 | 299.4 |
+
+The wall time is set as before by the six linearity runs and the 21 model runs ahead of the
+tone and the planted faults, which ran last (534 s in the first run, 469 s in the second).
+Nothing was cut; a run as slow as the first leaves no margin on the plan's 60 minutes.
+
 CPU time of each bench in the clean-clone CI run of commit 1b9a8ba, read by sampling every
 process's CPU time and working folder under /proc every 5 s during the run (a script outside
 the project), and summed over each run folder's processes:
@@ -698,7 +749,7 @@ spectrum run. By hand on the same layout (`signoff sim signoff/nuncal.toml model
 and model_tone at tt, nominal) the fixed deck reads LSB bit 0 +65 ps and calibration bits 0
 to 2 +63 to +112 ps at slow, the MSB units within 2 ps, and it moves model_tone's HD2 from
 -81.91 to -81.99 dBc and the nominal slow SFDR from 70.80 to 70.54 dBc. In the CI run of
-commit 6b20e67 model_tone reads HD2 -81.99 dBc and HD3 -70.68 dBc, and the seven slow seeds
+commit 6b20e67 model_tone read HD2 -81.99 dBc and HD3 -70.68 dBc, and the seven slow seeds
 SFDR 63.96 to 67.86 dBc (63.77 to 68.97 with the early instants).
 
 The comparator offset of the model bench is the preamplifier's DC balance on the same netlist.
@@ -794,8 +845,9 @@ toggle's effective instant by about 1 ps over a 0.3 V spread, in opposite direct
 the two edges. The fit is not strong: the term is a 13 to 15% difference between two slopes,
 and the four points bend from their line by about 7% of their span. In the clean-clone CI
 run of commit 1b9a8ba, on the drawn switch row, the model reads HD2 -81.91 dBc and HD3
--70.58 dBc against the transistor tone's -81.86 and -70.63 dBc, so both goals are met (-0.05
-and +0.05 dB) and signoff/pending is empty. Most of the move came with the drawn row and its
+-70.58 dBc against the transistor tone's -81.86 and -70.63 dBc, so both goals were met (-0.05
+and +0.05 dB) and signoff/pending was empty. On the row with the data inverters the HD2 goal is
+open again (Drawn switch row, the note on the second harmonic at the slow corner). Most of the move came with the drawn row and its
 per-source capacitance and per-cell instants: on an intermediate extraction of the row the
 model read -78.42 dBc without the toggle term and -80.75 dBc with it (model_tone by hand). The
 final row was not run without the term, so the share of each is not known.
@@ -809,8 +861,8 @@ samples. INL 0.22 to 0.53 LSB and DNL 0.15 to 0.36 LSB stay within their rows, a
 fault bias_lsb_copy_width still takes model_tone_sfdr to 51.3 dBc (`signoff sim` on a patched
 copy).
 
-On the drawn switch row in the clean-clone CI run of commit 6b20e67 the seven slow seeds give
-SFDR 63.96 to 67.86 dBc. Four seeds miss the 66 dBc stretch: samples 7 and 5 at 63.96 and 65.08
+On the drawn switch row in the clean-clone CI run of commit 6b20e67 the seven slow seeds gave
+SFDR 63.96 to 67.86 dBc. Four seeds missed the 66 dBc stretch: samples 7 and 5 at 63.96 and 65.08
 dBc, set by the second harmonic, sample 4 at 65.47 dBc, set by the third, and sample 2 at
 65.43 dBc, set by a higher spur (HD2 -74.57 and HD3 -67.74 dBc there).
 The per-cell instants move HD3 at slow: the LSB and calibration bits that switch 40 to 140 ps
