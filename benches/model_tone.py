@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import model_params, stimulus  # noqa: E402
-from benches.post_tone import RECORDS  # noqa: E402
+from benches.post_tone import tone_record  # noqa: E402
 from benches.model_run import run_model, write_codes  # noqa: E402
 from measure.figures import print_figure  # noqa: E402
 from measure.model_records import tone_samples  # noqa: E402
@@ -15,9 +15,7 @@ from measure.spectrum import harmonic_dbc, sfdr_dbc  # noqa: E402
 
 
 def main(name="tone"):
-    if name not in RECORDS:
-        raise SystemExit(f"no tone record {name!r}; the records are {', '.join(RECORDS)}")
-    codes, cycles = RECORDS[name]
+    codes, cycles = tone_record(name)
     workdir = Path(stimulus.setting("SIGNOFF_DIR"))
     params = workdir / "model.params"
     model_params.measure_parameters(workdir, params)

@@ -23,6 +23,13 @@ RECORDS = {
 }
 
 
+def tone_record(name):
+    """The codes and cycles of a tone deck's record; an unknown name stops the run."""
+    if name not in RECORDS:
+        raise SystemExit(f"no tone record {name!r}; the records are {', '.join(RECORDS)}")
+    return RECORDS[name]
+
+
 def tone_samples(time, out, start, count):
     """Average of each sample over its whole hold, falling edge to falling edge."""
     return period_average(time, out, start, PERIOD, count)
@@ -43,9 +50,7 @@ def supply_power_mw(time, current_a, current_d, vdd, vddd, start, length):
 
 
 def main(name="tone"):
-    if name not in RECORDS:
-        raise SystemExit(f"no tone record {name!r}; the records are {', '.join(RECORDS)}")
-    codes, cycles = RECORDS[name]
+    codes, cycles = tone_record(name)
     folder = Path(stimulus.setting("SIGNOFF_DIR"))
     vdd = float(stimulus.setting("SIGNOFF_VDD"))
     vddd = float(stimulus.setting("SIGNOFF_VDDD"))

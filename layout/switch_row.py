@@ -371,13 +371,8 @@ def latch(xc):
 
 def inputs(xc):
     """The data inverters over the latch: INV_Y (D to YS) and INV_X (DN to XS) mirrored at the
-    cell's ends, and INV_D (D to DN) left of the centre.
-
-    YS and XS come from equal inverters into equal loads, so the two latch nodes are driven
-    alike in both directions. With X fed from the kit buffer on D and Y from a small inverter,
-    the P switch's gate rose 90 ps after the N switch's did at the slow corner, and the output
-    took a second harmonic at -69 dBc.
-    """
+    cell's ends, so that YS and XS see equal loads (the reason is in spice/switch_cell.spice),
+    and INV_D (D to DN) left of the centre."""
     # name, centre, NMOS and PMOS width, strip nets left to right, gate row
     specs = [("INV_Y", -INPUT_X, 0.5, 1.0, ("YS", "rail"), INPUT_D_ROW),
              ("INV_D", INPUT_DN_X, 0.3, 0.6, ("rail", "DN"), INPUT_D_ROW),
@@ -442,14 +437,14 @@ for index, (name, cs, d, t, trim, wsw, drv) in enumerate(cells):
     vline(d, 3, xc + D_X, INPUT_D_ROW, pins_top)
     vline("X", 3, xc + X_X, NOR_XY_ROW, LATCH_NMOS_TOP - 0.15)
     vline("Y", 3, xc + Y_X, NOR_XY_ROW, LATCH_NMOS_TOP - 0.15)
-    vline("XS", 3, xc + XS_X, LATCH_PMOS + 0.3, INPUT_NMOS + 0.25)
+    for net, line_x in (("YS", YS_X), ("XS", XS_X)):
+        vline(net, 3, xc + line_x, LATCH_PMOS + 0.3, INPUT_NMOS + 0.25)
 
     # VSS lines between each latch node's line and its source's, and down the NOR stages between
     # it and the switch gate line, tied to the VSS line between the clock trees
     for side in (-1, 1):
         vline("VSS", 3, xc + side * SHIELD_X, NOR_XY_ROW - 0.3, LATCH_NMOS_TOP + 0.35)
         via(3, xc + side * SHIELD_X, CLOCK_SHIELD_Y)
-    vline("YS", 3, xc + YS_X, LATCH_PMOS + 0.3, INPUT_NMOS + 0.25)
 
     # VDDD line opposite the trim line from the NOR stages to the inputs' rail, which it feeds
     vline("VDDD", 3, xc - T_X, NOR_T_ROW + 0.5, INPUT_VDDD)
@@ -534,7 +529,7 @@ label("CKDB", 5, 14 * PITCH + CLOCK_X, CKDB_TRACKS[1])
 
 # VSS lines on Metal4 under every track and the CKD feed, and on Metal5 between the trees, tied
 # at the cell boundaries to Metal3 lines over the VSS straps. The Metal3 lines also keep one
-# cell's D line from the next cell's X line.
+# cell's XS line from the next cell's YS line.
 feed_start = 14 * PITCH + CLOCK_X + 0.6
 shield_ys = sorted(set(CKD_TRACKS.values()) | set(CKDB_TRACKS.values()) - {CKDB_TRACKS[0]} | {CLOCK_SHIELD_Y})
 drops = [PITCH * (index + 0.5) + CLOCK_X + side * TG_X for index in range(CELLS) for side in (-1, 1)]
